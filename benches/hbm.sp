@@ -2,6 +2,11 @@
 *------------------------------------------------------------------------------
 .include $ROOT/spice/hubshunt.spice
 
+* Tight truncation error, because the latch sets within a fraction of a
+* nanosecond on the rising pulse, and the default tolerance moved the peak
+* rail by up to 0.5 V between netlists that differ only in device order.
+.option trtol=1
+
 *------------------------------------------------------------------------------
 * Pulse source
 *------------------------------------------------------------------------------

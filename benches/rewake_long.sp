@@ -15,13 +15,14 @@ xdut vdd_ip 0 hubshunt
 
 .control
 set num_threads=1
-save i(vammeter) v(xdut.nbias) v(xdut.pbias)
+save i(vammeter) v(xdut.nbias) v(xdut.pbias) v(xdut.onb) v(rail)
 tran 1n 10.12001m 0 100n
 let iclamp = i(vammeter)
 let nbias = v(xdut.nbias)
 let pbias = v(xdut.pbias)
+let onb = v(xdut.onb)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat iclamp nbias pbias
+wrdata wake.dat iclamp nbias pbias onb rail
 .endc
 .end

@@ -10,14 +10,16 @@ current reference (``hubshunt_bias``) biases an RC edge detector
 (``hubshunt_detector``). The detector output TRIG sets a latch with a hold timer
 (``hubshunt_delay``), whose output ONB drives three inverters
 (``hubshunt_driver``) into the gate of a 3000 um NMOS array (``hubshunt_array``).
+The set level of the latch lies above the highest supply, so only an edge that
+lifts the rail beyond about 2.3 V sets it.
 
 Every block has its own ngspice testbench in ``benches/blocks/``, in which the
 block is loaded by the neighbouring blocks it sees in the clamp. Each testbench
 prints a few figures, and the unit of a figure is part of its name. These are
 schematic block runs outside sign-off. Every number on this page was produced by
-``benches/blocks/run.sh all``. They run in ngspice's default mode, where
-sign-off runs in its HSPICE-compatible mode, so a figure may differ slightly
-from the same circuit in sign-off.
+``benches/blocks/run.sh all``, except the crossings of section 10. They run in
+ngspice's HSPICE-compatible mode, as sign-off does, but with the full model
+library of each process rather than sign-off's corner files.
 
 2. Corners
 ==========
@@ -34,18 +36,22 @@ ss_hot         ss       85 C         1.62 V
 ff_cold        ff       -40 C        1.98 V
 ff_hot         ff       85 C         1.98 V
 ss_cold_0v9    ss       -40 C        0.9 V
+ss_cold_1v98   ss       -40 C        1.98 V
+ff_hot_1v62    ff       85 C         1.62 V
 =============  =======  ===========  ======
 
-The corner ss_cold_0v9 is the sagged-rail case.
+The corner ss_cold_0v9 is the sagged-rail case. The last two are the crossings
+that the specification's ranges allow, and ``run.sh all`` does not run them.
 
 3. Running the testbenches
 ==========================
 
 ``benches/blocks/run.sh BLOCK CORNER`` simulates one block at one corner in
-``build/blocks/BLOCK.CORNER/``. The runner writes ``header.spice`` there with the
-model library, the temperature and the ``vdd`` parameter, copies the deck and
-the cells it includes, runs ``ngspice -b`` and keeps the log as
-``ngspice.log``. Only the figure lines (``name = value``) are printed. The
+``build/blocks/BLOCK.CORNER/``, or under ``$BLOCKS_OUT`` where that is set. The
+runner writes ``header.spice`` there with the model library, the temperature
+and the ``vdd`` parameter, and a ``.spiceinit`` that selects the
+HSPICE-compatible mode. It copies the deck and the cells it includes, runs
+``ngspice -b`` and keeps the log as ``ngspice.log``. Only the figure lines (``name = value``) are printed. The
 runner exits non-zero when ngspice fails, when the log holds an error or a
 failed measurement, or when a figure is missing.
 
@@ -67,9 +73,9 @@ dI/dV, interpolated at 1.33 A. The array gave the following figures.
 =========================  =======  =======  ===========
 Figure                     tt       ss_hot   ss_cold_0v9
 =========================  =======  =======  ===========
-array_current_at_vdd_a     1.505    1.028    0.08674
-array_current_at_0v9_a     0.1454   0.1255   0.08674
-array_rdiff_ohm            0.6316   0.7156   0.5953
+array_current_at_vdd_a     1.519    1.027    0.08425
+array_current_at_0v9_a     0.1393   0.1121   0.08425
+array_rdiff_ohm            0.6230   0.7192   0.5836
 =========================  =======  =======  ===========
 
 At ss_cold_0v9 the current at the supply and the current at 0.9 V are the same
@@ -89,11 +95,15 @@ reference gave the following figures.
 ==============  =====  =======  ======  =======  ======  ===========
 Figure          tt     ss_cold  ss_hot  ff_cold  ff_hot  ss_cold_0v9
 ==============  =====  =======  ======  =======  ======  ===========
-iref_na         29.59  15.47    26.76   31.62    47.57   5.954
-ipbias_na       25.67  13.48    23.83   26.23    40.90   5.836
-startup_us      14.07  23.34    11.46   14.08    8.674   33.27
-supply_na       124.9  65.98    116.3   127.9    202.1   28.04
+iref_na         30.27  18.34    27.86   30.68    46.24   8.245
+ipbias_na       26.27  16.21    25.05   25.35    39.68   8.097
+startup_us      12.56  17.51    13.39   12.66    9.070   35.94
+supply_na       150.9  92.60    143.4   146.2    231.6   45.65
 ==============  =====  =======  ======  =======  ======  ===========
+
+The reference draws its current in four branches, because xp3 feeds twice the
+reference current into the xn4 stack. At 0.9 V the reference settles after
+35.9 us, longer than the detector testbench's 40 us settling allows for.
 
 6. Detector
 ===========
@@ -112,14 +122,17 @@ fixed 1.98 V rail in a DC sweep. The detector gave the following figures.
 ===================  ======  =======  ======  =======  ======  ===========
 Figure               tt      ss_cold  ss_hot  ff_cold  ff_hot  ss_cold_0v9
 ===================  ======  =======  ======  =======  ======  ===========
-clk_slew_v_per_us    2.287   1.518    1.935   2.425    3.122   1.059
-trig_high_us         0       0        0       0        0       0
-inverter_trip_v      0.7650  0.7863   0.7776  0.7370   0.7303  0.7863
+clk_slew_v_per_us    2.464   1.760    2.223   2.450    3.256   4.007
+trig_high_us         0       0        0       0        0       0.2952
+inverter_trip_v      0.7650  0.7864   0.7776  0.7386   0.7318  0.7864
 ===================  ======  =======  ======  =======  ======  ===========
 
-After the step, clk never fell below the level it held before the step, and
-TRIG peaked below 1 mV at every corner. TRIG therefore never crossed half the
-rail, and ``trig_high_us`` reads 0.
+At the five corners clk never fell below the level it held before the step,
+and TRIG peaked below 1 mV. TRIG therefore never crossed half the rail, and
+``trig_high_us`` reads 0. At ss_cold_0v9 the reference had not settled by
+40 us, so clk sat at 0.18 V with TRIG high before the step, and clk charged
+only at 40.3 us. The 1.4 V rail of that step is far below the set level of the
+latch.
 
 7. Delay
 ========
@@ -127,31 +140,37 @@ rail, and ``trig_high_us`` reads 0.
 The delay block runs with its bias block and with the driver and the array as
 ONB load, plus the wire loads of the top cell (2 fF on every net, 200 fF on
 GATE). The supply ramps to the corner supply in 20 us. A TRIG at the corner
-supply is near or below the set level, so the latch is set as in an HBM event:
-at 40 us the rail and TRIG rise to 3 V in 5 ns and stay there for 200 ns, the
-rail returns to the corner supply in 50 ns, and TRIG, driven through 1 kohm,
-falls at 40.5 us. The hold is then timed at the corner supply.
+supply is below the set level, so the latch is set as in an HBM event: at 40 us
+the rail and TRIG rise to 4 V in 5 ns and stay there for 200 ns, the rail
+returns to the corner supply in 50 ns, and TRIG, driven through 1 kohm, falls
+at 40.5 us. The hold is then timed at the corner supply.
 
 ``set_delay_ns`` runs from TRIG rising through half the rail to ONB falling
 through half the rail. ``hold_us`` runs from TRIG falling through half the rail
-to ONB rising back through half the rail. ``enable_rail_v`` comes from a second
-circuit in the same deck, with TRIG tied to the rail and the rail ramped from
-0 V to 2 V in 2 us, starting from zero on every node. It is the rail voltage at
-which ONB first falls below half the rail. ONB starts below half the rail while
-every device is off, so the fall is taken after ONB has first risen above half
-the rail. The delay block gave the following figures.
+to ONB rising back through half the rail. The two levels come from a second
+circuit in the same deck, with TRIG tied to the rail and the rail ramped to
+1 V in 1 us and on to 4 V at 5 us, starting from zero on every node.
+``onb80_rail_v`` is the rail at which ONB first falls below 80 % of the rail,
+up to which the latch is decided reset, and ``enable_rail_v`` the rail at which
+it falls below half the rail. ONB starts below both while every device is off,
+so the falls are taken after ONB has first risen above half the rail. The delay
+block gave the following figures.
 
 ================  ======  =======  ======  ===========
 Figure            tt      ss_cold  ff_hot  ss_cold_0v9
 ================  ======  =======  ======  ===========
-set_delay_ns      1.428   1.641    1.324   2.208
-hold_us           3.066   10.13    1.197   13.87
-enable_rail_v     1.789   1.821    1.750   1.821
+set_delay_ns      1.957   1.721    1.663   2.602
+hold_us           11.81   28.28    3.023   6.834
+onb80_rail_v      2.290   2.260    2.328   2.260
+enable_rail_v     2.795   2.759    2.749   2.759
 ================  ======  =======  ======  ===========
 
-The enable circuit has its own 2 V ramp and does not use the corner supply, so
-ss_cold and ss_cold_0v9 give the same ``enable_rail_v``. A TRIG at 1.62 V or
-0.9 V does not set the latch at ss and -40 C.
+The level circuit has its own ramp and does not use the corner supply, so
+ss_cold and ss_cold_0v9 give the same levels. Below ``onb80_rail_v`` the set
+stack alone dents ONB, and the assist completes the set within a few tens of
+millivolts below ``enable_rail_v``. The hold is shorter at 0.9 V than at
+1.62 V, because xpa is weaker at the low rail and xnreset flips the latch with
+hold at 0.61 V instead of 0.80 V.
 
 8. Driver
 =========
@@ -165,5 +184,56 @@ the following figures.
 ================  ======  =======  ======  ===========
 Figure            tt      ss_cold  ss_hot  ss_cold_0v9
 ================  ======  =======  ======  ===========
-onb_to_gate_ns    0.8635  1.197    1.112   129.2
+onb_to_gate_ns    0.9754  1.391    1.303   320.0
 ================  ======  =======  ======  ===========
+
+Every driver PMOS is L = 0.18, which costs turn-on at the 0.9 V rail (129 ns
+with L = 0.15). A wake no longer sags the rail, because it never sets the
+latch.
+
+9. Standby
+==========
+
+The whole clamp is built from its blocks, each with its own 0 V ammeter at its
+VDD pin, and with the wire loads of the top cell. The supply ramps to the corner
+supply in 100 us through 2 ohm with 500 pF, as in the sign-off standby
+testbench, and each current is averaged from 250 us to 300 us. The blocks drew
+the following currents, in nA.
+
+=====================  =====  ======
+Figure                 tt     ff_hot
+=====================  =====  ======
+standby_bias_na        93.89  145.5
+standby_detector_na    27.46  96.03
+standby_delay_na       0.017  1.430
+standby_driver_na      0.063  25.28
+standby_array_na       3.568  263.4
+standby_total_na       125.0  531.6
+=====================  =====  ======
+
+The totals agree with the sign-off standby row (125.0 nA and 530.7 nA). At
+ff_hot the array leaks 88 pA/um in this mode, where ngspice's default mode
+gives 2.6 pA/um.
+
+10. Crossings
+=============
+
+Each block testbench was run once at the two crossings, with
+``BLOCKS_OUT=DIR benches/blocks/run.sh BLOCK CORNER``. Every block worked, and
+the figures were as follows.
+
+=====================  ============  ===========
+Figure                 ss_cold_1v98  ff_hot_1v62
+=====================  ============  ===========
+iref_na                26.63         34.64
+startup_us             13.42         11.10
+clk_slew_v_per_us      2.397         2.557
+trig_high_us           0             0
+set_delay_ns           1.694         1.999
+hold_us                11.58         5.223
+onb80_rail_v           2.260         2.328
+onb_to_gate_ns         0.9262        0.9952
+array_rdiff_ohm        0.5836        0.6664
+standby_total_na       101.5         372.1
+=====================  ============  ===========
+

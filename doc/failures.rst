@@ -3,9 +3,9 @@ hubshunt design failures
 =========================
 
 Each note below records a failure met while the first transistor cut was
-brought up, with its cause and the fix that is now in the netlist. Unless a note
-says otherwise, the failure was seen in ``signoff sim`` or ``signoff run`` on
-``signoff/hubshunt.toml`` (schematic).
+brought up and then repaired, with its cause and the fix that is now in the
+netlist. Unless a note says otherwise, the failure was seen in ``signoff sim``
+or ``signoff run`` on ``signoff/hubshunt.toml`` (schematic).
 
 1. Current reference
 ====================
@@ -49,6 +49,45 @@ pulse within nanoseconds at ff_hot. An L = 4 kicker still left the reference
 overdriven for tens of nanoseconds (section 6). The kicker is now two W = 0.5,
 L = 20 units in series.
 
+1.5 Slow settling under mismatch
+--------------------------------
+
+In 40 mismatch samples of a wake at ss_cold, 1.62 V, the reference took 8.2 us
+to 26.0 us to settle within 10 mV. nres, the gate of the xn3 and xn4 stacks, is
+the slow node of the loop. It carried 60 um2 of gate, and near its operating
+point the loop gain multiplies its time constant, so its tail lasted tens of
+microseconds in low-current samples. A kick that ended earlier or later only
+moved the worst sample between corners. xp3 now feeds twice the reference
+current into an xn4 stack of half the length, which keeps the operating point
+and gives nres two thirds of the gate area and twice the drive. The 40 samples
+now settle in 6.5 us to 16.3 us at 1.62 V and in 5.4 us to 11.6 us at 1.98 V.
+Four times the current in that branch settled faster still (12.2 us at worst)
+but raised the standby current at tt to 198 nA, and halving xp1 and xp2 to save
+gate area made the worst sample worse (19.4 us) through mirror mismatch.
+
+1.6 Kick overdrive ended the hold early under a larger pulse
+------------------------------------------------------------
+
+Under a 2.0 A pulse at tt, ss_hot and ff_hot the kick stayed on for about
+0.3 us, because xpsense, a quarter mirror, charged kickb slowly. The reference
+ran overdriven (PBIAS 0.34 V below a 1.0 V rail at ss_hot), clk charged, trig
+fell at 0.28 us and the pull-up charged hold within 0.1 us. The latch reset
+with 170 mA still flowing and the rail climbed to 19.6 V. The detector cannot
+fire again in this state, because clk sits at the clamped rail of about 1 V,
+above the first inverter's trip point, so a hold that outlasts the pulse is the
+only remedy. xpsense is now half of xp1, which ends the kick sooner, and the
+pull-up xpup carries half the reference current. Both 2.0 A and 2.67 A pulses
+are now held through 1.5 us at every corner.
+
+1.7 Full-ratio kick sense weakened a second start
+-------------------------------------------------
+
+With xpsense equal to xp1, a second wake 2 us after the rail was discharged
+found kickb at 0.79 V at ss_cold, 1.62 V, left there by residual charge and by
+coupling through the larger drain. The kick was too weak, the reference
+restarted low and settled only after 52 us. Half the ratio settles the same
+case in 10.0 us.
+
 2. Detector
 ===========
 
@@ -90,12 +129,44 @@ Clearing hold through the enable diode of the set stack lifted that diode's
 node by a volt during an HBM edge at ff_hot, so the latch did not set. The
 clear path is now a single NMOS to VSS.
 
+3.4 Latch held half set at a wake
+---------------------------------
+
+At a 1.98 V wake the set stack and the ONB pull-up balanced. At ss_cold ONB sat
+at 0.39 V to 0.48 V for 0.85 us while the array, fully on, held the rail at
+1.15 V and drew 414 mA, and the release came from clk charging, not from the
+hold timer. ONB spent 855 ns between 20 % and 80 % of the rail there, and 119 ns
+to 280 ns at other corners and at 1.62 V. The regenerating path (xpa, the node
+on with xpon, xnb) is weak on purpose, for the reset power-up, so a set assist
+was added: a P-strong copy inverter of ONB drives xnpull, in series with xnarm
+on trig, from ONB to VSS.
+
+The first assist, with a balanced inverter and the first set stack, decided at
+1.98 V but left ONB at 70 % of the rail for 190 ns to 280 ns at 1.62 V wakes at
+tt, ss_hot and ff_hot, because the set level (ONB at 80 % of the rail from
+1.50 V to 1.68 V) lay between the two supplies. A latch that sets at a wake
+needs a full hold at the sagged rail, and a reference that is not overdriven
+gave 24.6 us of release at ss_cold, 1.98 V. The first cut had met the release
+row only because the kick overdrove the hold to 80 ns. The set level is
+therefore now above the highest supply. A third enable diode raised it beyond
+3 V, and the HBM peak rail to 6.8 V, so the set stack was narrowed instead
+(W = 16 to W = 3). ONB now stays above 80 % of the rail up to 2.20 V to 2.33 V,
+the assist completes the set at 2.61 V to 2.84 V, and a wake never sets the
+latch. A wider assist PMOS (w = 8) moved the completion down from 2.87 V to
+3.14 V and the HBM peak rail from 4.05 V to 3.76 V.
+
 4. Driver
 =========
 
 At a rail of 0.3 V to 0.4 V a balanced three-stage chain has little gain and
 left the gate near half the rail, 0.29 V at ss_hot. The stages are skewed
 towards a low gate (N-strong first stage, P-strong second, 60 um NMOS last).
+
+At ff, 85 C, 1.98 V the standby current was 5.66 uA, of which the driver drew
+5.19 uA, because pfet_01v8 at L = 0.15 leaks 32.6 nA/um there and the off last
+stage was 120 um wide. Every driver PMOS, and the new assist PMOS, is now
+L = 0.18, and the last stage is 156 um wide to keep the turn-on. The standby
+current at ff_hot is 531 nA, of which the driver draws 25 nA.
 
 5. Simulation
 =============
@@ -125,34 +196,73 @@ A sample that peaked at 0.57 V in sign-off peaked at 0.20 V in a plain ngspice
 run of the same deck. Debug runs use sign-off's start-up file through
 ``SPICE_USERINIT_DIR``.
 
+5.4 HBM peak rail set by the time step
+--------------------------------------
+
+Two copies of the same netlist, differing only in the order of devices and a
+rounded junction area, gave a peak rail of 3.38 V and 3.84 V at tt. The latch
+sets within a fraction of a nanosecond on the rising pulse, and at the 1 ns
+maximum step the default truncation tolerance placed that set differently. A
+10 ps maximum step gives 3.86 V. The HBM testbenches now set ``trtol=1``, which
+gives 3.86 V for both copies at the cost of 0.3 s a run. The first cut rerun
+this way peaks at 3.42 V to 3.73 V, which agrees with its recorded figures.
+
+5.5 Latch flip inside one time step
+-----------------------------------
+
+With a set stack of W = 4 the latch set at 0.2 us of a 1.62 V wake at ff_cold,
+inside one 6 ns step, when clk rose and trig fell. At a maximum step of 30 ns or
+10 ns it did not set. The wider margin of the present set level removes the
+flip, and a rerun of every wake at a 10 ns maximum step agrees with the
+testbench's 100 ns within 0.1 us.
+
+5.6 Block testbenches in a different mode
+-----------------------------------------
+
+In ngspice's default mode the block testbench put the array's leakage at ff_hot
+at 7.8 nA, against 263 nA in the HSPICE-compatible mode that sign-off uses, and
+the standby shares did not add up to the sign-off figure. The block runner now
+writes a ``.spiceinit`` with ``ngbehavior=hsa`` in each run folder, and the
+block standby testbench gives 531.6 nA at ff_hot against 530.7 nA in sign-off.
+
+5.7 Planted fault no longer caught
+----------------------------------
+
+With the faster set, the planted driver fault at w = 1.95 (15.6 um) left the
+least HBM share at 94.2 %, above the 90 % row. The fault now drops the 9 of
+w = 19.5 (12 um in all) and fails the share at ss_cold and ss_hot (88.2 %).
+
 6. Budgets of the plan still missed
 ===================================
 
 These figures miss a budget of the plan but no limit of the specification. The
-rows they feed are met.
+rows they feed are met. The TRIG-to-gate budget, missed by the first cut
+(1.13 ns to 1.35 ns), is now met at 0.48 ns to 0.64 ns.
 
 ===============================  ==============  ==================  =============================================
-Budget                           Plan            First cut           Run
+Budget                           Plan            Now                 Run
 ===============================  ==============  ==================  =============================================
-Rail at which the latch sets     1.5 V or less   2.13 V to 2.30 V    ``signoff sim ... hbm``, every corner
-TRIG to gate at 90 % of rail     1 ns or less    1.13 ns (ss_cold),  ``signoff sim ... hbm``
-                                                 1.35 ns (ss_hot)
-Latch hold after TRIG falls      0.8 to 8 us     10.1 us (ss_cold),  ``benches/blocks/run.sh all``, delay block
-                                                 13.9 us (0.9 V)
-Reference start-up at 0.9 V      2 us            33.3 us (ss_cold)   ``benches/blocks/run.sh bias ss_cold_0v9``
-Reference current spread         2.5 times       3.1 times           ``benches/blocks/run.sh all``
+Rail at which the latch sets     1.5 V or less   2.89 V to 3.19 V    ``signoff sim ... hbm``, every corner
+Latch hold after TRIG falls      0.8 to 8 us     11.8 us (tt),       ``benches/blocks/run.sh all``, delay block
+                                                 28.3 us (ss_cold)
+Reference start-up at 0.9 V      2 us            35.9 us (ss_cold)   ``benches/blocks/run.sh bias ss_cold_0v9``
+Reference current spread         2.5 times       2.52 times          ``benches/blocks/run.sh all``
 Detector resistor pair area      10 um2          2 um2               netlist
-Standby current at tt            56 nA           112 nA              ``signoff run``, standby row
-Set enable level                 about 1.2 V     1.75 V to 1.82 V    ``benches/blocks/run.sh all``, delay block
+Standby current at tt            56 nA           125 nA              ``signoff sim ... standby``
+Set enable level                 about 1.2 V     2.26 V to 2.33 V    ``benches/blocks/run.sh all``, delay block
 ===============================  ==============  ==================  =============================================
 
-The set level is high because the latch's ONB pull-up must out-leak the
-pull-up of on at power-up, and the set stack must then overcome it. A try with
-a weaker ONB pull-up raised the HBM peak rail at ff_hot to 4.14 V and let the
-planted fault stall at ff_hot, so it was not kept. Doubling the first detector
-inverter, which had let trig lag the rail during an HBM edge, brought the set
-rail from 2.41 V to 2.74 V down to 2.13 V to 2.30 V and the worst peak rail
-from 3.94 V to 3.70 V.
+The set level is above the highest supply on purpose (section 3.4), so a wake
+never sets the latch and the release does not wait for the hold. The HBM peak
+rail pays for it, 3.28 V to 3.76 V against 3.40 V to 3.70 V in the first cut.
+The hold is long for the same reason. It only has to outlast an HBM pulse, and
+the pull-up was halved so that it does so at 2.67 A (section 1.6).
+
+Earlier, with the set level below the supply, a try with a weaker ONB pull-up
+raised the HBM peak rail at ff_hot to 4.14 V and let the planted fault stall at
+ff_hot. Doubling the first detector inverter, which had let trig lag the rail
+during an HBM edge, brought the set rail from 2.41 V to 2.74 V down to 2.13 V
+to 2.30 V and the worst peak rail from 3.94 V to 3.70 V.
 
 The hold was 15.8 us at ss_cold and 94 us at a 0.9 V rail with a pull-up of
 half the reference current. Doubling the pull-up (xpup w = 40) with the
@@ -163,11 +273,12 @@ the edge and the hold pull-up carried microamperes. The latch reset between
 70 ns and 100 ns. With the kicker weakened to two long units in series, the
 doubled pull-up holds the clamp on through the whole 1.5 us HBM run at every
 corner, and so does a pull-up doubled once more (w = 80, tried in a scratch
-copy with ``signoff sim ... hbm`` at every corner). The cost is a slower
-start-up: bias_startup is 14.5 us at worst against the 20 us limit, where it
-was 12.4 us.
+copy with ``signoff sim ... hbm`` at every corner). The cost was a slower
+start-up: bias_startup reached 14.5 us, where it had been 12.4 us. The repairs
+of sections 1.5 and 1.6 replaced this pull-up and kick.
 
 Under the model's extrapolation, a rail that rises past about 4 V within a few
 nanoseconds pulls clk up through the detector's L = 0.5 PMOS and lets the
-latch reset. The clamp as built keeps the rail below 3.94 V, so this was seen
-only with the array cut to 300 um.
+latch reset. The clamp as built keeps the rail below 3.76 V at 1.33 A and
+4.11 V at 2.67 A, and the latch held at every corner, so this was seen only
+with the array cut to 300 um.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# wake.py   release and bias settle figures of the wake testbench
+# wake.py   release, bias settle and latch decision of the wake testbench
 #------------------------------------------------------------------------------
 
 import argparse
@@ -12,10 +12,12 @@ import sys
 
 import numpy as np
 
-COLUMNS           = ("time", "iclamp", "nbias", "pbias")
+COLUMNS           = ("time", "iclamp", "nbias", "pbias", "onb", "rail")
 BIAS_COLUMNS      = ("nbias", "pbias")
 RELEASE_THRESHOLD = 10e-6
 SETTLE_TOLERANCE  = 10e-3
+BAND              = (0.2, 0.8)
+RAIL_FLOOR        = 0.8
 DEFAULT_NAME      = "wake.dat"
 
 
@@ -123,6 +125,30 @@ def settle_us(time, voltage, tolerance=SETTLE_TOLERANCE, start=0.0, end=None):
     return (falling_crossing(time, deviation, tolerance, last) - start) * 1e6
 
 
+def positive_span(first, second):
+    """Return the fractions of each interval in which a linear segment from first to second is positive."""
+    crossing = np.divide(first, first - second, out=np.zeros_like(first), where=first != second)
+    low = np.where(first > 0.0, 0.0, np.where(second > 0.0, crossing, 1.0))
+    high = np.where(second > 0.0, 1.0, np.where(first > 0.0, crossing, 0.0))
+    return low, high
+
+
+def undecided_ns(time, onb, rail, band=BAND, floor=RAIL_FLOOR, start=0.0, end=None):
+    """Return the time in ns in which onb lies inside the band of the rail while the rail is above floor."""
+    _, onb = window(time, onb, start, end)
+    time, rail = window(time, rail, start, end)
+
+    # Each condition is linear between samples, so its span is exact.
+    conditions = (onb - band[0] * rail, band[1] * rail - onb, rail - floor)
+    low = np.zeros(len(time) - 1)
+    high = np.ones(len(time) - 1)
+    for condition in conditions:
+        span_low, span_high = positive_span(condition[:-1], condition[1:])
+        low = np.maximum(low, span_low)
+        high = np.minimum(high, span_high)
+    return float(np.sum(np.clip(high - low, 0.0, None) * np.diff(time))) * 1e9
+
+
 # Command line ----------------------------------------------------------------
 
 def seconds(text):
@@ -142,7 +168,7 @@ def fail(message):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wake.py",
-                                     description="Print the release and bias settle figures of a wake record.")
+                                     description="Print the release, bias settle and latch decision figures of a wake record.")
     parser.add_argument("file", nargs="?",
                         help=f"wrdata record (default $SIGNOFF_DIR/{DEFAULT_NAME})")
     parser.add_argument("--start", type=seconds, default=0.0, help="window start in seconds (default 0)")
@@ -165,6 +191,8 @@ def main(argv=None):
         release = release_us(record["time"], record["iclamp"], start=args.start, end=args.end)
         settle = max(settle_us(record["time"], record[name], start=args.start, end=args.end)
                      for name in BIAS_COLUMNS)
+        undecided = undecided_ns(record["time"], record["onb"], record["rail"],
+                                 start=args.start, end=args.end)
     except OSError as error:
         return fail(f"cannot read {path}: {error.strerror or error}")
     except ValueError as error:
@@ -173,6 +201,7 @@ def main(argv=None):
     if release is not None:
         print(f"release_us{args.suffix} = {release:.3f}")
     print(f"bias_settle_us{args.suffix} = {settle:.3f}")
+    print(f"onb_undecided_ns{args.suffix} = {undecided:.3f}")
     if release is None:
         print(f"wake.py: |iclamp| is still at or above {RELEASE_THRESHOLD * 1e6:g} uA at the end "
               "of the window, no release figure", file=sys.stderr)

@@ -14,8 +14,23 @@
 * when trig is above two NMOS thresholds. There is no RC in the path.
 * L = 0.5 keeps the stack leakage below that of xpb, so a slow power-up
 * cannot set the latch while every device is still in subthreshold.
-xnset    ONB    TRIG   enable VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnenable enable enable VSS    VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W = 3 puts the set level above the highest supply. With trig on the rail,
+* ONB stays above 80 % of the rail up to a rail of 2.2 V or more, so a wake
+* never sets the latch, and the assist completes the set about 0.5 V higher.
+xnset    ONB    TRIG   enable VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnenable enable enable VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+*------------------------------------------------------------------------------
+* Set assist
+*------------------------------------------------------------------------------
+* Once the set stack has pulled ONB below the threshold of the P-strong copy
+* inverter, xnpull takes ONB to VSS, so the latch never rests half set. xnarm
+* opens when trig falls, so the hold timer can still reset the latch, and it
+* keeps the assist off during a slow power-up, when trig stays low.
+xpassist assist ONB    VDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnassist assist ONB    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnpull   ONB    assist armed VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnarm    armed  TRIG   VSS   VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------------------------------------------------------------------------------
 * Latch
@@ -38,20 +53,21 @@ xpon VSS on  VSS VSS sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58 as=0.58 pd=4.
 *------------------------------------------------------------------------------
 * Hold timer
 *------------------------------------------------------------------------------
-* the full reference current, 20 um2 for matching
-xpup    hold PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40   l=0.5  ad=11.6 as=11.6 pd=80.6 ps=80.6
+* Half the reference current, 10 um2 for matching. The long hold keeps the
+* array on through a 2.67 A pulse at every corner.
+xpup    hold PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58
 * Capacitor to the rail, so hold follows a slow power-up (latch reset) and is
 * pulled further down while an HBM rail falls back.
-xphold  VDD  hold  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphold  VDD  hold  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 * Off-state leakage keeps hold at the rail while trig is low and the reference
 * is not running yet.
-xpleak  hold VDD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpleak  hold VDD   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 * A single device to VSS, because an HBM edge clamps the rail near 1.7 V at
 * ss_cold, too low for a clear path above two thresholds, while the start-up
 * kick drives the pull-up hard.
-xnclear hold TRIG  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnclear hold TRIG  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 * wider and shorter than xpa, so it flips the latch soon after hold passes
 * its threshold
-xnreset on   hold  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnreset on   hold  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends hubshunt_delay

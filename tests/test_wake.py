@@ -32,6 +32,10 @@ def charge(time, tau, final=1.8):
     return final * (1.0 - np.exp(-time / tau))
 
 
+def fall(time, start, duration, rail=1.8):
+    return np.interp(time, [start, start + duration], [rail, 0.0])
+
+
 def settle_answer(tau, stop, tolerance=10e-3, final=1.8):
     return -tau * math.log(tolerance / final + math.exp(-stop / tau)) * 1e6
 
@@ -63,6 +67,8 @@ def record(tmp_path):
         "iclamp": pulse(time, 1e-6, 3e-6, 4e-6),
         "nbias":  charge(time, 0.5e-6),
         "pbias":  charge(time, 1e-6),
+        "onb":    fall(time, 5e-6, 100e-9),
+        "rail":   np.full_like(time, 1.8),
     }
     return tmp_path / "wake.dat", columns
 
@@ -109,26 +115,76 @@ def test_settle_on_exponential():
     assert wake.settle_us(time, charge(time, 1e-6)) == pytest.approx(expected, abs=0.02)
 
 
+# Latch decision --------------------------------------------------------------
+
+def test_undecided_on_a_linear_fall():
+    # 20 % to 80 % of a 100 ns fall is 60 ns
+    time = np.arange(0.0, 1e-6, STEP)
+    assert wake.undecided_ns(time, fall(time, 0.3e-6, 100e-9), np.full_like(time, 1.8)) \
+        == pytest.approx(60.0, abs=0.01)
+
+
+def test_undecided_on_a_slow_crossing_between_samples():
+    # a 10 us fall sampled every 1 us crosses the band between samples
+    time = np.arange(0.0, 20e-6 + 0.5e-6, 1e-6)
+    onb = fall(time, 4e-6, 10e-6)
+    assert wake.undecided_ns(time, onb, np.full_like(time, 1.8)) == pytest.approx(6000.0, rel=1e-9)
+
+
+def test_undecided_is_the_same_rising_and_falling():
+    time = np.arange(0.0, 1e-6, STEP)
+    rail = np.full_like(time, 1.8)
+    falling = wake.undecided_ns(time, fall(time, 0.2e-6, 200e-9), rail)
+    rising = wake.undecided_ns(time, 1.8 - fall(time, 0.2e-6, 200e-9), rail)
+    assert falling == pytest.approx(120.0, abs=0.01)
+    assert rising == pytest.approx(falling, abs=0.01)
+
+
+def test_undecided_counts_only_above_the_rail_floor():
+    # ONB at half the rail throughout, and the rail above 0.8 V for the last 40 ns
+    time = np.arange(0.0, 200e-9 + STEP / 2, STEP)
+    rail = np.interp(time, [0.0, 200e-9], [0.6, 1.0])
+    assert wake.undecided_ns(time, 0.5 * rail, rail) == pytest.approx(100.0, abs=0.01)
+    assert wake.undecided_ns(time, 0.5 * rail, rail, end=100e-9) == 0.0
+
+
+def test_undecided_ignores_a_decided_latch():
+    time = np.arange(0.0, 1e-6, STEP)
+    rail = np.full_like(time, 1.8)
+    assert wake.undecided_ns(time, np.full_like(time, 1.7), rail) == 0.0
+    assert wake.undecided_ns(time, np.full_like(time, 0.1), rail) == 0.0
+
+
+def test_undecided_window():
+    time = np.arange(0.0, 10e-6, STEP)
+    onb = fall(time, 1e-6, 100e-9) + (1.8 - fall(time, 5e-6, 100e-9))
+    rail = np.full_like(time, 1.8)
+    assert wake.undecided_ns(time, onb, rail) == pytest.approx(120.0, abs=0.01)
+    assert wake.undecided_ns(time, onb, rail, start=3e-6) == pytest.approx(60.0, abs=0.01)
+
+
 # Command line ----------------------------------------------------------------
 
-def test_cli_prints_both_figures(record):
+def test_cli_prints_every_figure(record):
     path, columns = record
     write_record(path, columns)
     result = run_script(path)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     values = figures(result.stdout)
-    assert list(values) == ["release_us", "bias_settle_us"]
+    assert list(values) == ["release_us", "bias_settle_us", "onb_undecided_ns"]
     assert values["release_us"] == pytest.approx(4.0, abs=0.05)
     assert values["bias_settle_us"] == pytest.approx(settle_answer(1e-6, 20e-6), abs=0.02)
+    assert values["onb_undecided_ns"] == pytest.approx(60.0, abs=0.01)
 
 
 def test_cli_quoted_header_suffix_and_default_file(record):
     path, columns = record
-    write_record(path, columns, header='"time"  " iclamp "  "nbias" pbias')
+    write_record(path, columns, header='"time"  " iclamp "  "nbias" pbias "onb" rail')
     result = run_script("--suffix", "_second", env=dict(os.environ, SIGNOFF_DIR=str(path.parent)))
     assert result.returncode == 0, result.stderr
-    assert list(figures(result.stdout)) == ["release_us_second", "bias_settle_us_second"]
+    assert list(figures(result.stdout)) == ["release_us_second", "bias_settle_us_second",
+                                            "onb_undecided_ns_second"]
 
 
 def test_cli_without_release(record):
@@ -137,7 +193,7 @@ def test_cli_without_release(record):
     write_record(path, columns)
     result = run_script(path)
     assert result.returncode == 0
-    assert list(figures(result.stdout)) == ["bias_settle_us"]
+    assert list(figures(result.stdout)) == ["bias_settle_us", "onb_undecided_ns"]
     assert len(result.stderr.strip().splitlines()) == 1
 
 
@@ -148,6 +204,26 @@ def break_missing_file(path, columns):
 def break_missing_column(path, columns):
     del columns["pbias"]
     return write_record(path, columns)
+
+
+def break_missing_onb(path, columns):
+    del columns["onb"]
+    return write_record(path, columns)
+
+
+def break_missing_rail(path, columns):
+    del columns["rail"]
+    return write_record(path, columns)
+
+
+def break_garbled_onb(path, columns):
+    write_record(path, columns)
+    lines = path.read_text().splitlines()
+    cells = lines[30].split()
+    cells[4] = "1.8O"
+    lines[30] = " " + " ".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def break_garbled_number(path, columns):
@@ -172,9 +248,15 @@ def break_nan(path, columns):
     return write_record(path, columns)
 
 
+def break_infinite_rail(path, columns):
+    columns["rail"][70] = math.inf
+    return write_record(path, columns)
+
+
 @pytest.mark.parametrize("damage", [
-    break_missing_file, break_missing_column, break_garbled_number,
-    break_single_row, break_time_order, break_nan,
+    break_missing_file, break_missing_column, break_missing_onb, break_missing_rail,
+    break_garbled_number, break_garbled_onb, break_single_row, break_time_order, break_nan,
+    break_infinite_rail,
 ])
 def test_cli_rejects_bad_record(record, damage):
     path, columns = record

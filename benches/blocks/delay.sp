@@ -10,12 +10,12 @@
 *------------------------------------------------------------------------------
 * Supply ramp, then an event that sets the latch
 *------------------------------------------------------------------------------
-* A TRIG at the corner supply is near or below the set level, so the latch is
-* set as in an HBM event: the rail and TRIG rise to 3 V in 5 ns for 200 ns,
-* the rail returns to the corner supply, and TRIG falls at 40.5 us. The hold
-* is then timed at the corner supply.
-vsupply rail    0 pwl(0 0 20u {vdd} 40u {vdd} 40.005u 3 40.2u 3 40.25u {vdd})
-vtrig   trigsrc 0 pwl(0 0 40u 0 40.005u 3 40.2u 3 40.25u {vdd} 40.5u {vdd} 40.5001u 0)
+* A TRIG at the corner supply is below the set level, so the latch is set as
+* in an HBM event: the rail and TRIG rise to 4 V in 5 ns for 200 ns, the rail
+* returns to the corner supply, and TRIG falls at 40.5 us. The hold is then
+* timed at the corner supply.
+vsupply rail    0 pwl(0 0 20u {vdd} 40u {vdd} 40.005u 4 40.2u 4 40.25u {vdd})
+vtrig   trigsrc 0 pwl(0 0 40u 0 40.005u 4 40.2u 4 40.25u {vdd} 40.5u {vdd} 40.5001u 0)
 rtrig   trigsrc trig 1k
 
 *------------------------------------------------------------------------------
@@ -34,7 +34,7 @@ cwire_gate  gate  0 200f
 
 .control
 set num_threads=1
-tran 100p 200u 0 10n uic
+tran 100p 240u 0 10n uic
 
 *------------------------------------------------------------------------------
 * Set delay and hold time
@@ -58,7 +58,7 @@ end
 *------------------------------------------------------------------------------
 * Enable level with TRIG on the rail
 *------------------------------------------------------------------------------
-* Built as a second circuit with its own 2 V ramp, so that it starts from
+* Built as a second circuit with its own 4 V ramp, so that it starts from
 * zero on every node rather than from the end of the run above.
 circbyline * delay enable level
 circbyline .include header.spice
@@ -67,7 +67,7 @@ circbyline .include delay.spice
 circbyline .include driver.spice
 circbyline .include array.spice
 circbyline .option method=gear
-circbyline vsupply rail 0 pwl(0 0 2u 2)
+circbyline vsupply rail 0 pwl(0 0 1u 1 5u 4)
 circbyline xbias   rail 0 nbias pbias    hubshunt_bias
 circbyline xdelay  rail 0 rail pbias onb hubshunt_delay
 circbyline xdriver rail 0 onb gate       hubshunt_driver
@@ -77,15 +77,21 @@ circbyline cwire_pbias pbias 0 2f
 circbyline cwire_onb   onb   0 2f
 circbyline cwire_gate  gate  0 200f
 circbyline .end
-tran 100p 3u 0 1n uic
+tran 1n 5u 0 2n uic
 
-* ONB trails the rail while every device is still off, so the fall is searched
-* only after ONB has first risen above half the rail.
-let onb_half = v(onb) - 0.5 * v(rail)
-meas tran onb_up     when onb_half=0 rise=1
-meas tran onb_enable when onb_half=0 fall=1 from=$&onb_up
-meas tran enable_rail find v(rail) at=$&onb_enable
-let enable_rail_v = enable_rail
+* ONB trails the rail while every device is still off, so the falls are
+* searched only after ONB has first risen above half the rail. Below the
+* first level ONB is decided high, above the second it is decided low.
+let onb_half   = v(onb) - 0.5 * v(rail)
+let onb_eighty = v(onb) - 0.8 * v(rail)
+meas tran onb_up       when onb_half=0 rise=1
+meas tran onb_dent     when onb_eighty=0 fall=1 from=$&onb_up
+meas tran onb_enable   when onb_half=0 fall=1 from=$&onb_up
+meas tran dent_rail    find v(rail) at=$&onb_dent
+meas tran enable_rail  find v(rail) at=$&onb_enable
+let onb80_rail_v     = dent_rail
+let enable_rail_v    = enable_rail
+print onb80_rail_v
 print enable_rail_v
 .endc
 .end

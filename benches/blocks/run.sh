@@ -6,6 +6,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 benches=$root/benches/blocks
+out=${BLOCKS_OUT:-$root/build/blocks}
 models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 jobs=3
 
@@ -15,13 +16,15 @@ jobs=3
 # process, temperature in C, supply in V
 corner_values() {
     case $1 in
-        tt)          echo "tt   27 1.8"  ;;
-        ss_cold)     echo "ss  -40 1.62" ;;
-        ss_hot)      echo "ss   85 1.62" ;;
-        ff_cold)     echo "ff  -40 1.98" ;;
-        ff_hot)      echo "ff   85 1.98" ;;
-        ss_cold_0v9) echo "ss  -40 0.9"  ;;
-        *)           return 1 ;;
+        tt)           echo "tt   27 1.8"  ;;
+        ss_cold)      echo "ss  -40 1.62" ;;
+        ss_hot)       echo "ss   85 1.62" ;;
+        ff_cold)      echo "ff  -40 1.98" ;;
+        ff_hot)       echo "ff   85 1.98" ;;
+        ss_cold_0v9)  echo "ss  -40 0.9"  ;;
+        ss_cold_1v98) echo "ss  -40 1.98" ;;
+        ff_hot_1v62)  echo "ff   85 1.62" ;;
+        *)            return 1 ;;
     esac
 }
 
@@ -32,6 +35,7 @@ block_cells() {
         detector) echo "bias detector delay" ;;
         delay)    echo "bias delay driver array" ;;
         driver)   echo "driver array" ;;
+        standby)  echo "bias detector delay driver array" ;;
         *)        return 1 ;;
     esac
 }
@@ -41,8 +45,9 @@ block_figures() {
         array)    echo "array_current_at_vdd_a array_current_at_0v9_a array_rdiff_ohm" ;;
         bias)     echo "iref_na ipbias_na startup_us supply_na" ;;
         detector) echo "clk_slew_v_per_us trig_high_us inverter_trip_v" ;;
-        delay)    echo "set_delay_ns hold_us enable_rail_v" ;;
+        delay)    echo "set_delay_ns hold_us onb80_rail_v enable_rail_v" ;;
         driver)   echo "onb_to_gate_ns" ;;
+        standby)  echo "standby_bias_na standby_detector_na standby_delay_na standby_driver_na standby_array_na standby_total_na" ;;
         *)        return 1 ;;
     esac
 }
@@ -54,10 +59,11 @@ block_corners() {
         detector) echo "tt ss_cold ss_hot ff_cold ff_hot ss_cold_0v9" ;;
         delay)    echo "tt ss_cold ff_hot ss_cold_0v9" ;;
         driver)   echo "tt ss_cold ss_hot ss_cold_0v9" ;;
+        standby)  echo "tt ff_hot" ;;
     esac
 }
 
-blocks="array bias detector delay driver"
+blocks="array bias detector delay driver standby"
 
 #------------------------------------------------------------------------------
 # One block at one corner
@@ -68,7 +74,7 @@ run_one() {
     values=$(corner_values "$corner") || { echo "unknown corner $corner" >&2; return 2; }
     read -r process temperature supply <<< "$values"
 
-    local dir=$root/build/blocks/$block.$corner
+    local dir=$out/$block.$corner
     rm -rf "$dir"
     mkdir -p "$dir"
 
@@ -78,6 +84,8 @@ run_one() {
 .temp $temperature
 .param vdd=$supply
 HEADER
+    # sign-off's compatibility mode, read by ngspice from the working folder
+    printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$dir/.spiceinit"
     cp "$benches/$block.sp" "$dir/"
     for cell in $(block_cells "$block"); do
         cp "$root/spice/$cell.spice" "$dir/"
@@ -135,7 +143,7 @@ run_all() {
             printf '%-24s' "$name"
             for corner in $(block_corners "$block"); do
                 value=$(awk -v name="$name" '$1 == name { printf "%.4g", $3 }' \
-                    "$root/build/blocks/$block.$corner/figures.txt" 2>/dev/null || true)
+                    "$out/$block.$corner/figures.txt" 2>/dev/null || true)
                 printf '%14s' "${value:--}"
             done
             echo
