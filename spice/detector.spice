@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* detector.spice   modified-RC edge detector with NMOS-strong inverter
+* detector.spice   modified-RC edge detector and first inverter
 *------------------------------------------------------------------------------
 * clk sits at the rail in normal operation. On a fast rail edge xcap holds it
 * low, so trig follows the rail, and clk then slews back at I/C.
@@ -31,8 +31,11 @@ xpleak clk VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 *------------------------------------------------------------------------------
 * First inverter
 *------------------------------------------------------------------------------
-* NMOS-strong, so its threshold stays below the lowest sagged rail at 1.98 V
-xninv TRIG clk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpinv TRIG clk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Balanced, trip point near 0.95 V. An NMOS-strong inverter tripped at 0.7 V
+* and let trig fall before the set on the extracted HBM edge, because clk
+* charges while rbias lags the rail. A wake no longer sets the latch, so the
+* low trip point it was chosen for is not needed.
+xninv TRIG clk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpinv TRIG clk VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends hubshunt_detector

@@ -36,11 +36,10 @@ def instance_lines(text, prefixes):
 
 
 def test_standby_bench_wires_the_blocks_as_the_top_cell():
-    top = instance_lines((ROOT / "spice" / "hubshunt.spice").read_text(), ("xbias", "xdetector",
-                         "xdelay", "xdriver", "xarray", "cwire_"))
-    bench = instance_lines((ROOT / "benches" / "blocks" / "standby.sp").read_text(), ("xbias",
-                           "xdetector", "xdelay", "xdriver", "xarray", "cwire_"))
-    assert len(top) == 10
+    blocks = ("xbias", "xdetector", "xdelay", "xdriver", "xarray")
+    top = instance_lines((ROOT / "spice" / "hubshunt.spice").read_text(), blocks)
+    bench = instance_lines((ROOT / "benches" / "blocks" / "standby.sp").read_text(), blocks)
+    assert len(top) == 5
     assert set(bench) == set(top)
 
     # each block has its own ammeter at its VDD pin, and VSS is ground

@@ -26,11 +26,13 @@ xdelay  rail 0 trig pbias onb  hubshunt_delay
 xdriver rail 0 onb gate        hubshunt_driver
 xarray  rail gate 0            hubshunt_array
 
-cwire_nbias nbias 0 2f
-cwire_pbias pbias 0 2f
-cwire_trig  trig  0 2f
-cwire_onb   onb   0 2f
-cwire_gate  gate  0 200f
+* wiring of the drawn clamp, from its extracted netlist, pbias split as there
+cwire_nbias nbias 0 39f
+cwire_pbias pbias 0 37f
+cwire_pbias_rail pbias rail 24f
+cwire_trig  trig  0 19f
+cwire_onb   onb   0 22f
+cwire_gate  gate  0 605f
 
 .control
 set num_threads=1
@@ -72,10 +74,11 @@ circbyline xbias   rail 0 nbias pbias    hubshunt_bias
 circbyline xdelay  rail 0 rail pbias onb hubshunt_delay
 circbyline xdriver rail 0 onb gate       hubshunt_driver
 circbyline xarray  rail gate 0           hubshunt_array
-circbyline cwire_nbias nbias 0 2f
-circbyline cwire_pbias pbias 0 2f
-circbyline cwire_onb   onb   0 2f
-circbyline cwire_gate  gate  0 200f
+circbyline cwire_nbias nbias 0 39f
+circbyline cwire_pbias pbias 0 37f
+circbyline cwire_pbias_rail pbias rail 24f
+circbyline cwire_onb   onb   0 22f
+circbyline cwire_gate  gate  0 605f
 circbyline .end
 tran 1n 5u 0 2n uic
 

@@ -19,10 +19,12 @@ xbias  rail 0 nbias pbias     hubshunt_bias
 xdet   rail 0 nbias trig      hubshunt_detector
 xdelay rail 0 trig pbias onb  hubshunt_delay
 
-cwire_nbias nbias 0 2f
-cwire_pbias pbias 0 2f
-cwire_trig  trig  0 2f
-cwire_onb   onb   0 2f
+* wiring of the drawn clamp, from its extracted netlist, pbias split as there
+cwire_nbias nbias 0 39f
+cwire_pbias pbias 0 37f
+cwire_pbias_rail pbias rail 24f
+cwire_trig  trig  0 19f
+cwire_onb   onb   0 22f
 
 .control
 set num_threads=1
@@ -66,8 +68,8 @@ circbyline .include header.spice
 circbyline .option method=gear
 circbyline vtrip_rail trip_rail 0 1.98
 circbyline vtrip_in   trip_in   0 0
-circbyline xninv trip_out trip_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-circbyline xpinv trip_out trip_in trip_rail trip_rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+circbyline xninv trip_out trip_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+circbyline xpinv trip_out trip_in trip_rail trip_rail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 circbyline .end
 dc vtrip_in 0 1.98 1m
 meas dc inverter_trip when v(trip_out)=0.99 fall=1

@@ -18,8 +18,9 @@ ronb    onbsrc onb 1k
 xdriver rail 0 onb gate hubshunt_driver
 xarray  rail gate 0     hubshunt_array
 
-cwire_onb  onb  0 2f
-cwire_gate gate 0 200f
+* wiring of the drawn clamp, from its extracted netlist
+cwire_onb  onb  0 22f
+cwire_gate gate 0 605f
 
 .control
 set num_threads=1

@@ -31,11 +31,13 @@ xdelay    vdd_delay    0 trig pbias onb  hubshunt_delay
 xdriver   vdd_driver   0 onb gate        hubshunt_driver
 xarray    vdd_array    gate 0            hubshunt_array
 
-cwire_nbias nbias 0 2f
-cwire_pbias pbias 0 2f
-cwire_trig  trig  0 2f
-cwire_onb   onb   0 2f
-cwire_gate  gate  0 200f
+* wiring of the drawn clamp, from its extracted netlist, pbias split as there
+cwire_nbias nbias 0 39f
+cwire_pbias pbias 0 37f
+cwire_pbias_rail pbias vdd_bias 24f
+cwire_trig  trig  0 19f
+cwire_onb   onb   0 22f
+cwire_gate  gate  0 605f
 
 .control
 set num_threads=1
