@@ -109,37 +109,39 @@ reference current into the xn4 stack. At 0.9 V the reference settles after
 ===========
 
 The detector runs with its bias block, with the delay block as TRIG load and
-with 2 fF on every net between them. The supply ramps to the corner supply in
+with the wiring capacitance of the drawn clamp on the nets between them (nbias
+39 fF, pbias 37 fF to VSS and 24 fF to the rail, trig 19 fF, onb 22 fF, gate
+605 fF, the totals of the extracted netlist). The supply ramps to the corner supply in
 20 us, stays there until 40 us and then steps up by 0.5 V in 10 ns.
 
 ``clk_slew_v_per_us`` is the slope of ``xdet.clk`` between 20 % and 80 % of its
 recovery from its minimum to the new rail. The minimum is taken from the start
 of the step. ``trig_high_us`` is the time TRIG spends above half the rail in the
 30 us after the step. ``inverter_trip_v`` is the input level at which a copy of
-the first inverter (NMOS w = 4, PMOS w = 1, both l = 0.15) crosses half of a
+the first inverter (NMOS w = 1, PMOS w = 2, both l = 0.15) crosses half of a
 fixed 1.98 V rail in a DC sweep. The detector gave the following figures.
 
 ===================  ======  =======  ======  =======  ======  ===========
 Figure               tt      ss_cold  ss_hot  ff_cold  ff_hot  ss_cold_0v9
 ===================  ======  =======  ======  =======  ======  ===========
-clk_slew_v_per_us    2.464   1.760    2.223   2.450    3.256   4.007
-trig_high_us         0       0        0       0        0       0.2952
-inverter_trip_v      0.7650  0.7864   0.7776  0.7386   0.7318  0.7864
+clk_slew_v_per_us    3.448   2.696    2.927   3.692    4.180   1.333
+trig_high_us         0       0        0       0        0       0.9866
+inverter_trip_v      0.9451  0.9078   0.9749  0.9108   0.9791  0.9078
 ===================  ======  =======  ======  =======  ======  ===========
 
 At the five corners clk never fell below the level it held before the step,
 and TRIG peaked below 1 mV. TRIG therefore never crossed half the rail, and
 ``trig_high_us`` reads 0. At ss_cold_0v9 the reference had not settled by
 40 us, so clk sat at 0.18 V with TRIG high before the step, and clk charged
-only at 40.3 us. The 1.4 V rail of that step is far below the set level of the
-latch.
+only after the step. The 1.4 V rail of that step is far below the set level
+of the latch. The trip point is near 0.95 V, because the first inverter is now
+balanced (section 2 of *hubshunt design failures*).
 
 7. Delay
 ========
 
 The delay block runs with its bias block and with the driver and the array as
-ONB load, plus the wire loads of the top cell (2 fF on every net, 200 fF on
-GATE). The supply ramps to the corner supply in 20 us. A TRIG at the corner
+ONB load, plus the wiring capacitance of the drawn clamp given in section 6. The supply ramps to the corner supply in 20 us. A TRIG at the corner
 supply is below the set level, so the latch is set as in an HBM event: at 40 us
 the rail and TRIG rise to 4 V in 5 ns and stay there for 200 ns, the rail
 returns to the corner supply in 50 ns, and TRIG, driven through 1 kohm, falls
@@ -159,8 +161,8 @@ block gave the following figures.
 ================  ======  =======  ======  ===========
 Figure            tt      ss_cold  ff_hot  ss_cold_0v9
 ================  ======  =======  ======  ===========
-set_delay_ns      1.957   1.721    1.663   2.602
-hold_us           11.81   28.28    3.023   6.834
+set_delay_ns      2.017   1.740    1.415   2.383
+hold_us           27.58   94.59    5.238   none
 onb80_rail_v      2.290   2.260    2.328   2.260
 enable_rail_v     2.795   2.759    2.749   2.759
 ================  ======  =======  ======  ===========
@@ -168,14 +170,19 @@ enable_rail_v     2.795   2.759    2.749   2.759
 The level circuit has its own ramp and does not use the corner supply, so
 ss_cold and ss_cold_0v9 give the same levels. Below ``onb80_rail_v`` the set
 stack alone dents ONB, and the assist completes the set within a few tens of
-millivolts below ``enable_rail_v``. The hold is shorter at 0.9 V than at
-1.62 V, because xpa is weaker at the low rail and xnreset flips the latch with
-hold at 0.61 V instead of 0.80 V.
+millivolts below ``enable_rail_v``. The hold is long after this event, because
+the rail's return from 4 V to the supply pulls PBIAS through its wiring and the
+reference takes tens of microseconds to recover. With 2 fF on PBIAS the hold
+was 11.8 us at tt and 28.3 us at ss_cold. At ss_cold_0v9 the latch did not
+reset within the 160 us after TRIG fell, so ``hold_us`` has no value there and
+the runner reports the missing figure. The hold only ends a powered event, since
+a wake does not set the latch and an unpowered HBM event ends with the rail at
+VSS.
 
 8. Driver
 =========
 
-The driver drives the array, with the 200 fF gate wire load and 2 fF on ONB.
+The driver drives the array, with 605 fF of gate wiring and 22 fF on ONB.
 The supply ramps to the corner supply in 10 us, and ONB, driven through 1 kohm,
 falls with a 100 ps edge at 20 us. ``onb_to_gate_ns`` runs from ONB falling
 through half the rail to GATE rising through 90 % of the rail. The driver gave
@@ -184,7 +191,7 @@ the following figures.
 ================  ======  =======  ======  ===========
 Figure            tt      ss_cold  ss_hot  ss_cold_0v9
 ================  ======  =======  ======  ===========
-onb_to_gate_ns    0.9754  1.391    1.303   320.0
+onb_to_gate_ns    1.028   1.487    1.358   349.7
 ================  ======  =======  ======  ===========
 
 Every driver PMOS is L = 0.18, which costs turn-on at the 0.9 V rail (129 ns
@@ -195,7 +202,7 @@ latch.
 ==========
 
 The whole clamp is built from its blocks, each with its own 0 V ammeter at its
-VDD pin, and with the wire loads of the top cell. The supply ramps to the corner
+VDD pin, and with the wiring capacitance of section 6. The supply ramps to the corner
 supply in 100 us through 2 ohm with 500 pF, as in the sign-off standby
 testbench, and each current is averaged from 250 us to 300 us. The blocks drew
 the following currents, in nA.
@@ -204,14 +211,15 @@ the following currents, in nA.
 Figure                 tt     ff_hot
 =====================  =====  ======
 standby_bias_na        93.89  145.5
-standby_detector_na    27.46  96.03
+standby_detector_na    27.57  139.8
 standby_delay_na       0.017  1.430
 standby_driver_na      0.063  25.28
 standby_array_na       3.568  263.4
-standby_total_na       125.0  531.6
+standby_total_na       125.1  575.4
 =====================  =====  ======
 
-The totals agree with the sign-off standby row (125.0 nA and 530.7 nA). At
+The schematic sign-off standby row gives 125.1 nA and 573.7 nA, and the
+extracted layout 136.0 nA and 594.9 nA. At
 ff_hot the array leaks 88 pA/um in this mode, where ngspice's default mode
 gives 2.6 pA/um.
 
@@ -227,13 +235,13 @@ Figure                 ss_cold_1v98  ff_hot_1v62
 =====================  ============  ===========
 iref_na                26.63         34.64
 startup_us             13.42         11.10
-clk_slew_v_per_us      2.397         2.557
+clk_slew_v_per_us      3.539         3.355
 trig_high_us           0             0
-set_delay_ns           1.694         1.999
-hold_us                11.58         5.223
+set_delay_ns           1.886         2.088
+hold_us                24.71         9.135
 onb80_rail_v           2.260         2.328
-onb_to_gate_ns         0.9262        0.9952
+onb_to_gate_ns         0.9840        1.042
 array_rdiff_ohm        0.5836        0.6664
-standby_total_na       101.5         372.1
+standby_total_na       101.5         392.6
 =====================  ============  ===========
 

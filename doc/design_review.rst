@@ -8,8 +8,10 @@ hubshunt design review
 The plan was reviewed against the specification before the circuits were
 designed, by working concrete cases through it at the worst corner. The table
 below keeps each finding with its severity, the fix in the design and the run
-or test that covers it. Figures are from ``signoff run signoff/hubshunt.toml``
-on the schematic unless another run is named.
+or test that covers it. Figures in sections 1 to 3 are those of the first
+transistor cut, from ``signoff run signoff/hubshunt.toml`` on the schematic
+unless another run is named. Where a later repair changed the fix, the row says
+so, and section 4 gives the drawn clamp's figures.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +66,13 @@ on the schematic unless another run is named.
      - A detector threshold above the sagged rail sets the latch again when
        the rail recovers, so the clamp cycles.
      - Serious
-     - NMOS-strong first inverter, trip point 0.73 V to 0.79 V at 1.98 V.
-     - wake_release at both supplies and every corner, 0.87 us at worst
+     - First cut: NMOS-strong first inverter, trip point 0.73 V to 0.79 V at
+       1.98 V. Now the set level lies above the highest supply, so a wake
+       never sets the latch and a recovering rail cannot set it again. The
+       first inverter is balanced (trip point 0.91 V to 0.98 V), because the
+       NMOS-strong one lost the race on the extracted HBM edge.
+     - wake_release at both supplies and every corner, 0.35 us at worst
+       (extracted)
    * - 7
      - "Last time below 10 uA" passes a clamp that stays on or oscillates.
      - Serious
@@ -84,8 +91,12 @@ on the schematic unless another run is named.
    * - 9
      - Capacitance-only extraction drops the array rail resistance.
      - Serious
-     - Covered later with the layout. It is listed in ``signoff/pending``.
-     - not run yet
+     - Each rail across the array is 0.0227 ohm (VDD) and 0.0223 ohm (VSS)
+       from the drawn widths. With both in series with the extracted netlist
+       the peak rail moved by less than 5 mV at every corner, and the RC
+       extraction of the analog configuration gives 4.13 V at worst.
+     - rails rows; analog configuration; the recorded rerun in *hubshunt
+       recorded runs*
 
 2. Minor findings
 =================
@@ -120,7 +131,8 @@ The minor findings of the same review are kept below with their fixes.
        bench. The whole run takes about 2.5 minutes on eight cores.
      - ``.ci/run``
    * - Under ripple, clk settles at the ripple minimum.
-     - NMOS-strong first inverter and the set stack. Gate peak 0.044 V.
+     - clk stays near the ripple minimum, far above the first inverter's trip
+       point, so trig stays low. Gate peak 0.052 V (extracted).
      - ripple_gate_peak at every corner
    * - Start-up shown only after a wake misses a slow supply.
      - The 100 us and 20 us ramps hold the gate below 0.21 V.
@@ -159,3 +171,109 @@ kept as a row of the project's own configuration.
      - The latch always powers up reset, by leakage skew, and only TRIG above
        two thresholds sets it. All 40 samples at ss_cold peak below 0.19 V.
      - ramp_gate_peak_mismatch_cold
+
+4. Review of the first cut and the layout plan
+==============================================
+
+The first transistor cut was read as netlists and waveforms at the worst
+corners and just outside the rows, and the layout plan was checked against the
+generators' device sizes and the run time of an extracted netlist. The table
+below keeps each finding. Figures are from ``signoff run signoff/hubshunt.toml``
+on the extracted layout unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At a 1.98 V wake the latch did not decide. At ss_cold ONB sat at 0.39 V
+       to 0.48 V while the rail was regulated at 1.15 V and the clamp drew 414
+       mA for 0.85 us, and ONB lay in the band for 119 ns to 280 ns at the
+       other corners and supplies.
+     - Serious
+     - A set assist (a P-strong copy of ONB driving xnpull in series with xnarm
+       on trig) and a set level above the highest supply (set stack W = 3), so
+       a wake never sets the latch. Extracted, ONB is undecided for 3.06 ns at
+       most, 2.66 ns in 40 samples at ss_cold, 1.98 V.
+     - wake_onb_undecided, wake_onb_undecided_mismatch,
+       rewake_short_onb_undecided, rewake_long_onb_undecided
+   * - 11
+     - Standby at ff_hot, 1.98 V was 5.66 uA, of which the driver drew 5.19 uA,
+       because pfet_01v8 at L = 0.15 leaks 32.6 nA/um there.
+     - Serious
+     - Every driver PMOS at L = 0.18, last stage 156 um. Extracted standby at
+       ff_hot is 594.9 nA, the driver's share 25 nA (block standby testbench).
+     - standby_fast_hot_limit (1 uA)
+   * - 12
+     - The reference settled in up to 19.16 us over 40 samples at ss_cold, 1.98
+       V, and in up to 26.0 us at 1.62 V.
+     - Serious
+     - The nres branch runs at twice the current into an xn4 stack of half the
+       length. Extracted, 15.01 us at worst over 80 samples, which just misses
+       the 15 us aim.
+     - bias_startup_mismatch
+   * - 13
+     - At 2.0 A the start-up kick overdrove the reference, the hold ended at
+       0.39 us to 0.58 us with 55 mA to 170 mA flowing, and the rail climbed to
+       8.6 V to 19.6 V. The detector cannot fire again while clk sits at the
+       clamped rail.
+     - Serious
+     - xpsense at half of xp1 ends the kick sooner and the pull-up carries half
+       the reference current. Extracted, the latch holds through 1.5 us at 2.0
+       A and 2.67 A at every corner, peak rail 4.26 V and 4.46 V.
+     - hbm_margin_peak_rail, hbm_margin_clamp_share; 2.67 A recorded in
+       *hubshunt recorded runs*
+   * - 14
+     - rewake_long at a 100 ns step over 10.12 ms would take about 6 minutes a
+       run on the extracted netlist.
+     - Serious
+     - Fine step only in the first 5 us and the measured window, by pulse
+       trains in the testbench. One extracted run took 75 s against 437 s, with
+       the same figures. At 85 C the run also stalled near VSS and needed a 100
+       uV voltage tolerance.
+     - rewake_long rows; the time of ``.ci/run``
+   * - 15
+     - A bus drawn a tenth of its width or a missing via stack passes DRC and
+       LVS and moves the peak rail by less than its margin.
+     - Serious
+     - The rails command bench computes each rail's effective resistance, worst
+       current density and the gate-feed spread from the built layout. The
+       analog configuration extracts resistance. The planted layout fault
+       leaves out the VDD fingers' via3 rows.
+     - rails rows; fault layout_vdd_finger_vias (59.1 mA/um against 50)
+   * - 16
+     - The latch could not meet the decision row as built, because regeneration
+       came only from the weakened xpa, xnb and xpon and trig was only 0.16 V
+       to 0.23 V above the set level at 1.98 V.
+     - Serious
+     - As for 10. The decision no longer depends on xpa, xnb or xpon.
+     - as for 10; ramp rows
+   * - 17
+     - The area budget was below the generators' own device sizes.
+     - Minor
+     - About 6000 um2. The drawn clamp is 55.5 um by 105.7 um, 5868 um2.
+     - area row (reported)
+   * - 18
+     - The driver still had L = 0.15 PMOS, and the TRIG-to-gate delay missed
+       its 1 ns budget.
+     - Minor
+     - L = 0.18, last stage 156 um. Extracted TRIG-to-gate is 0.59 ns to 0.80
+       ns.
+     - hbm and ramp rows
+   * - 19
+     - onb_undecided_ns could not be measured.
+     - Minor
+     - wake, rewake_short and rewake_long save onb and the rail, and
+       measure/wake.py counts only a rail above 0.8 V.
+     - ``tests/test_wake.py``; the undecided rows
+   * - 20
+     - A rail budget of 0.1 ohm to the farthest finger fails for any layout.
+     - Minor
+     - The budget is each rail's effective series resistance at 1.33 A shared
+       by the 60 units, 0.0227 ohm (VDD) and 0.0223 ohm (VSS).
+     - rails_vdd_esr, rails_vss_esr

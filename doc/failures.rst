@@ -3,9 +3,10 @@ hubshunt design failures
 =========================
 
 Each note below records a failure met while the first transistor cut was
-brought up and then repaired, with its cause and the fix that is now in the
-netlist. Unless a note says otherwise, the failure was seen in ``signoff sim``
-or ``signoff run`` on ``signoff/hubshunt.toml`` (schematic).
+brought up, repaired and drawn, with its cause and the fix that is now in the
+netlist or the layout. Unless a note says otherwise, the failure was seen in
+``signoff sim`` or ``signoff run`` on ``signoff/hubshunt.toml``, on the
+schematic for sections 1 to 6 and on the extracted layout for section 7.
 
 1. Current reference
 ====================
@@ -96,6 +97,19 @@ reached 17 V. An NMOS gate capacitor sits in depletion below its threshold and
 gives little capacitance there, and the 20 um resistor PMOS coupled clk to the
 rail through its drain. The capacitor is now a PMOS in accumulation with its
 n-well on VSS, and the resistor pair is 4 um wide.
+
+On the extracted layout the clamp did not fire at tt and ff_hot, and the rail
+reached 35 V. All nodes start at 0 V in an HBM event, and rbias, the gate of
+the resistor PMOS xpres, lagged the rail by 1.1 V at a 3.3 V rail, so xpres
+conducted hard and clk reached 0.77 V. The NMOS-strong first inverter (trip
+point 0.73 V to 0.79 V) then let trig fall 1 ns before the set stack, whose
+level is now near 3 V, could set the latch. The schematic had passed with clk
+at 0.58 V. The first inverter is now balanced (NMOS w = 1, PMOS w = 2), with a
+trip point near 0.95 V. The NMOS-strong inverter was chosen so that a latch set
+by a wake would not set again when the rail recovered from its sag. A wake no
+longer sets the latch, so that case is gone. The extracted HBM peak rail is now
+3.52 V to 4.03 V. A PMOS capacitor from the rail to rbias (w = 8, l = 1) also
+made the trigger fire at four corners but not at ff_hot, and was not kept.
 
 3. Latch
 ========
@@ -229,26 +243,32 @@ block standby testbench gives 531.6 nA at ff_hot against 530.7 nA in sign-off.
 ----------------------------------
 
 With the faster set, the planted driver fault at w = 1.95 (15.6 um) left the
-least HBM share at 94.2 %, above the 90 % row. The fault now drops the 9 of
-w = 19.5 (12 um in all) and fails the share at ss_cold and ss_hot (88.2 %).
+least HBM share at 94.2 % on the schematic, above the 90 % row. On the
+extracted layout, with 605 fF of gate wiring, the same slip in schematic and
+layout alike gives 86.4 % at ss_hot and fails at three corners, so the fault
+is again a tenth of the last stage's width (section 7.3).
 
 6. Budgets of the plan still missed
 ===================================
 
 These figures miss a budget of the plan but no limit of the specification. The
 rows they feed are met. The TRIG-to-gate budget, missed by the first cut
-(1.13 ns to 1.35 ns), is now met at 0.48 ns to 0.64 ns.
+(1.13 ns to 1.35 ns), is now met at 0.59 ns to 0.80 ns on the extracted
+layout.
 
 ===============================  ==============  ==================  =============================================
 Budget                           Plan            Now                 Run
 ===============================  ==============  ==================  =============================================
-Rail at which the latch sets     1.5 V or less   2.89 V to 3.19 V    ``signoff sim ... hbm``, every corner
-Latch hold after TRIG falls      0.8 to 8 us     11.8 us (tt),       ``benches/blocks/run.sh all``, delay block
-                                                 28.3 us (ss_cold)
+Rail at which the latch sets     1.5 V or less   2.99 V to 3.27 V    ``signoff sim ... hbm``, every corner,
+                                                                     extracted
+Latch hold after TRIG falls      0.8 to 8 us     27.6 us (tt),       ``benches/blocks/run.sh all``, delay block,
+                                                 94.6 us (ss_cold),  extracted wiring loads
+                                                 none in 160 us
+                                                 at 0.9 V
 Reference start-up at 0.9 V      2 us            35.9 us (ss_cold)   ``benches/blocks/run.sh bias ss_cold_0v9``
 Reference current spread         2.5 times       2.52 times          ``benches/blocks/run.sh all``
 Detector resistor pair area      10 um2          2 um2               netlist
-Standby current at tt            56 nA           125 nA              ``signoff sim ... standby``
+Standby current at tt            56 nA           136 nA              ``signoff run``, standby row, extracted
 Set enable level                 about 1.2 V     2.26 V to 2.33 V    ``benches/blocks/run.sh all``, delay block
 ===============================  ==============  ==================  =============================================
 
@@ -282,3 +302,65 @@ nanoseconds pulls clk up through the detector's L = 0.5 PMOS and lets the
 latch reset. The clamp as built keeps the rail below 3.76 V at 1.33 A and
 4.11 V at 2.67 A, and the latch held at every corner, so this was seen only
 with the array cut to 300 um.
+
+7. Layout and extraction
+========================
+
+7.1 First cut released early on the RC-extracted layout
+-------------------------------------------------------
+
+With the first cut's control strip merged into the layout, the analog
+configuration (RC extraction) gave a peak rail of 11.6 V at ss_hot under the
+1.33 A pulse. trig fell at 0.25 us, the hold pull-up ran on an overdriven
+reference and the latch reset at 0.47 us with 70 mA flowing, the failure of
+section 1.6 at the nominal pulse. The repairs of section 1.6 removed it, and
+the drawn clamp now peaks at 3.65 V to 4.13 V there.
+
+7.2 Hold lengthened by the PBIAS wiring
+---------------------------------------
+
+With the extracted wiring loads in the delay block testbench, the hold after a
+4 V event grew from 11.8 us to 27.6 us at tt and from 28.3 us to 94.6 us at
+ss_cold, and at a 0.9 V rail the latch did not reset within 160 us. With 61 fF
+from PBIAS to ground alone, it did not reset within 160 us even at tt. When the
+rail falls back from 4 V, the wiring holds PBIAS up, every PMOS mirror turns
+off and the reference recovers through its slow node nres. This is not
+mended. The hold only ends an ESD event on a powered rail, because a wake no
+longer sets the latch and an unpowered event ends with the rail at VSS.
+
+7.3 Driver fault shorted the rails in the layout
+------------------------------------------------
+
+The planted driver fault first cut the last stage from 30 to 3 fingers in the
+layout table. The strip wiring is drawn to fixed trunk positions, so the
+shorter device left a VDD trunk over VSS metal, and extraction stopped with VDD
+and VSS shorted, which is a crash and no catch. The fault now narrows the
+fingers (0.52 um for 5.2 um), and the strip's height check now stops the script
+only when the strip is taller than the rail buses reach.
+
+7.4 Overlapping via cuts
+------------------------
+
+Large via3 areas left to Magic gave cut arrays that overlapped where tiles
+abut, and KLayout reported some 16,000 via3.1 and via3.2 errors on the first
+array. Every via is now drawn as an array of single cuts.
+
+7.5 rewake_long stalled at 85 C
+-------------------------------
+
+On the extracted netlist the 10 ms run stalled at steps of a few nanoseconds
+from about 4 ms into the off time at ss_hot and ff_hot, with every node within
+millivolts of VSS, and four runs timed out after 5 minutes. The deck now sets a
+100 uV voltage tolerance, which leaves the ss_cold figures as they were, and
+its fine step is kept to the first 5 us and the measured window.
+
+7.6 No trigger on a powered rail
+--------------------------------
+
+An HBM pulse into a rail already powered at 1.8 V through the 2 ohm header
+(extracted netlist at tt, a scratch testbench) did not set the latch. clk sits
+at the rail, so the first inverter's NMOS stays on, and the supply's path
+through the header held the rail at 4.1 V. This is not mended. The
+specification's ESD rows are unpowered, and a powered event is limited here by
+the testbench's ideal supply, not by the clamp.
+

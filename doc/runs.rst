@@ -1,19 +1,25 @@
-================================
-hubshunt recorded schematic runs
-================================
+========================
+hubshunt recorded runs
+========================
 
 1. Runs
 =======
 
-Every figure on this page comes from the schematic netlists in ``spice/`` with
-the estimated wire loads of the top cell. Three commands made them:
+Every figure on this page comes from the drawn clamp's extracted netlist unless
+its table says schematic. The layout is built by ``make layout``, and sign-off
+extracts it with Magic, capacitance only in ``signoff/hubshunt.toml`` and with
+resistance in ``signoff/hubshunt_layout.toml``. These commands made the
+figures:
 
-- ``signoff run signoff/hubshunt.toml`` (the whole sign-off, which prints
-  ``spec/table.md`` and ``spec/values.csv`` under ``build/signoff/hubshunt/``),
-- ``signoff sim signoff/hubshunt.toml hbm --corner CORNER`` for the HBM figures
-  that no row reads,
-- ``benches/blocks/run.sh all`` for the block testbenches, whose full tables
-  are in *hubshunt block testbenches*, sections 4 to 8.
+- ``signoff run signoff/hubshunt.toml`` (every locked and project row on the
+  extracted netlist, verdict SIGNOFF OPEN with only model_agreement open),
+- ``signoff run signoff/hubshunt_layout.toml`` (DRC, LVS and the HBM peak rail
+  with RC extraction, verdict SIGNOFF PASS),
+- ``signoff sim signoff/hubshunt.toml BENCH ... --schematic -j 8`` for every
+  bench, for the schematic figures, which have no wiring capacitance,
+- the commands named in sections 6 to 8 for the runs outside CI,
+- ``benches/blocks/run.sh all`` for the block testbenches, whose tables are in
+  *hubshunt block testbenches*.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C).
@@ -21,84 +27,163 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 2. HBM pulse
 ============
 
-The HBM testbench gave the following figures at each corner. The peak rail and
-the share are sign-off rows. The set rail is the rail where ONB falls through
-half the rail, and the delay runs from there to the gate at 90 % of the rail.
+The HBM testbench gave the following figures. The set rail is the rail at which
+ONB falls through half the rail, and the delay runs from there to the gate at
+90 % of the rail. The RC column is the analog configuration, which runs tt,
+ss_hot and ff_cold only.
 
-==========  ===========  ==========  ===========  ================
-Corner      Peak rail    Least       Set rail     Set to gate at
-            (V)          share (%)   (V)          90 % (ns)
-==========  ===========  ==========  ===========  ================
-tt          3.535        98.62       2.216        1.327
-ss_cold     3.404        97.04       2.302        1.131
-ss_hot      3.596        97.26       2.264        1.350
-ff_cold     3.422        97.45       2.161        1.282
-ff_hot      3.700        96.73       2.129        1.579
-==========  ===========  ==========  ===========  ================
+==========  =========  =========  =========  ==========  =========  ========
+Corner      Peak rail  Peak rail  Peak rail  Least       Set rail   Set to
+            (V)        schematic  RC (V)     share (%)   (V)        gate (ns)
+                       (V)
+==========  =========  =========  =========  ==========  =========  ========
+tt          3.827      3.520      3.942      98.14       3.181      0.702
+ss_cold     3.793      3.502      --         97.51       3.140      0.693
+ss_hot      4.025      3.691      4.127      97.08       3.272      0.796
+ff_cold     3.516      3.231      3.655      98.01       2.993      0.590
+ff_hot      3.789      3.442      --         96.87       3.189      0.677
+==========  =========  =========  =========  ==========  =========  ========
 
-The array's differential resistance at 1.33 A, from a DC sweep with the gate on
-the rail, is 0.632 ohm at tt and 0.716 ohm at ss_hot
-(``benches/blocks/run.sh array tt`` and ``array ss_hot``).
+The wiring raises the peak rail by about 0.3 V, because the gate carries
+605 fF of wiring against the 200 fF once estimated and because onb and trig
+carry about 20 fF each. The array's differential resistance at 1.33 A is
+0.623 ohm at tt and 0.719 ohm at ss_hot (``benches/blocks/run.sh array``).
+
+The larger pulses gave the following figures. The 2.0 A pulse is a project row.
+The 2.67 A pulse (4 kV) was run outside CI with
+``signoff sim signoff/hubshunt.toml hbm_margin --at ipeak=2.67 -j 3``.
+
+==========  ==========  ==========  ==========  ==========
+Corner      2.0 A peak  2.0 A       2.67 A      2.67 A
+            rail (V)    share (%)   peak (V)    share (%)
+==========  ==========  ==========  ==========  ==========
+tt          4.042       97.48       4.222       97.39
+ss_cold     4.002       97.01       4.172       97.02
+ss_hot      4.261       97.68       4.463       96.41
+ff_cold     3.695       98.03       3.847       98.85
+ff_hot      3.990       96.36       4.155       97.53
+==========  ==========  ==========  ==========  ==========
+
+At 2.67 A and ss_hot the latch held through the whole 1.5 us run. Hold was
+pulled to -0.30 V as the rail fell, and the gate followed the rail down.
 
 3. Power-up and ripple
 ======================
 
-The power-up ramps run to 1.98 V at every corner. The ripple runs at the
-corner supply. The gate peaks were as follows.
+The power-up ramps run to 1.98 V at every corner, and the ripple at the corner
+supply. The gate peaks were as follows (V).
 
-==========  ==============  =============  ============
-Corner      100 us ramp     20 us ramp     Ripple
-            gate peak (V)   gate peak (V)  gate peak (V)
-==========  ==============  =============  ============
-tt          0.121           0.141          0.034
-ss_cold     0.181           0.204          0.033
-ss_hot      0.111           0.126          0.044
-ff_cold     0.154           0.177          0.019
-ff_hot      0.190           0.144          0.038
-==========  ==============  =============  ============
+==========  =========  =========  =========  =========  =========
+Corner      100 us     20 us      Ripple     100 us     Ripple
+            ramp       ramp                  schematic  schematic
+==========  =========  =========  =========  =========  =========
+tt          0.132      0.162      0.039      0.127      0.035
+ss_cold     0.205      0.227      0.040      0.190      0.034
+ss_hot      0.099      0.130      0.052      0.099      0.045
+ff_cold     0.176      0.199      0.028      0.166      0.020
+ff_hot      0.086      0.109      0.048      0.089      0.039
+==========  =========  =========  =========  =========  =========
 
-The 40 mismatch samples of the 100 us ramp peak between 0.186 V and 0.199 V at
-ff_hot, and between 0.177 V and 0.186 V at ss_cold.
+The 40 mismatch samples of the 100 us ramp peak between 0.080 V and 0.091 V at
+ff_hot, and between 0.201 V and 0.209 V at ss_cold.
 
 4. Wake
 =======
 
-The wake testbench brings the supply up in 10 ns through the 2 ohm header. The
-release and the bias settle time at each corner and supply were as follows.
+The wake testbench brings the supply up in 10 ns through the 2 ohm header. A
+wake does not set the latch, so the release is the end of the start-up
+currents. The figures at each corner and supply were as follows.
 
-==========  ======  ============  ===============
-Corner      Supply  Release (us)  Bias settle (us)
-==========  ======  ============  ===============
-tt          1.62 V  0.269         8.336
-tt          1.98 V  0.195         7.209
-ss_cold     1.62 V  0.292         14.55
-ss_cold     1.98 V  0.872         10.43
-ss_hot      1.62 V  0.311         4.582
-ss_hot      1.98 V  0.868         1.212
-ff_cold     1.62 V  0.222         10.98
-ff_cold     1.98 V  0.152         8.272
-ff_hot      1.62 V  0.268         2.288
-ff_hot      1.98 V  0.534         4.761
-==========  ======  ============  ===============
+==========  ======  ============  ================  ==============
+Corner      Supply  Release (us)  Bias settle (us)  ONB undecided
+                                                    (ns)
+==========  ======  ============  ================  ==============
+tt          1.62 V  0.314         8.418             2.175
+tt          1.98 V  0.195         6.653             1.806
+ss_cold     1.62 V  0.340         10.63             3.060
+ss_cold     1.98 V  0.201         8.184             2.520
+ss_hot      1.62 V  0.348         8.599             2.024
+ss_hot      1.98 V  0.224         7.170             1.718
+ff_cold     1.62 V  0.266         10.25             2.242
+ff_cold     1.98 V  0.161         7.476             1.966
+ff_hot      1.62 V  0.282         6.900             0.876
+ff_hot      1.98 V  0.207         5.738             1.170
+==========  ======  ============  ================  ==============
 
-The 40 mismatch samples at ss_cold release between 0.287 us and 0.298 us. A
-second wake 2 us after the rail is discharged releases within 0.510 us, and
-one 10 ms after within 0.879 us, at every corner and supply.
+The 40 mismatch samples at ss_cold, 1.62 V release within 0.355 us. Over the 40
+samples at ss_cold and both supplies the reference settles within 15.01 us
+(sample 13 at 1.62 V), against 16.22 us on the schematic, and ONB is undecided
+for 2.41 ns to 2.66 ns at 1.98 V. A second wake 2 us after the rail is
+discharged releases within 0.206 us, and one 10 ms after within 0.345 us, at
+every corner and supply, with ONB undecided for 2.84 ns at most.
 
-The release measure itself is tested by ``tests/test_wake.py``: a record that
-ends above 10 uA gives no figure, and an oscillating record gives its last fall.
+5. Standby and rails
+====================
 
-5. Sagged rail
-==============
+Standby current is 136.0 nA at tt, 1.8 V, 27 C, and 594.9 nA at ff_hot,
+1.98 V, 85 C (125.1 nA and 573.7 nA on the schematic). The block standby
+testbench splits it as follows (nA).
 
-Each block testbench runs at a 0.9 V rail at ss and -40 C (ss_cold_0v9). The
-reference starts there and settles at 6.0 nA after 33.3 us. The detector's clk
-slews at 1.06 V/us. The driver takes 129 ns from ONB to the gate at 90 % of
-the rail. The latch, set by a 3 V event, holds for 13.9 us at this rail before
-the hold timer resets it, beyond the plan's 8 us. The array carries 87 mA.
+==========  =====  ======
+Block       tt     ff_hot
+==========  =====  ======
+bias        93.89  145.5
+detector    27.57  139.8
+delay       0.017  1.430
+driver      0.063  25.28
+array       3.568  263.4
+total       125.1  575.4
+==========  =====  ======
 
-6. Standby
-==========
+The rails bench read the built layout and gave the following figures.
 
-Standby current is 112 nA at tt, 1.8 V, 27 C, and 5.66 uA at ff_hot,
-1.98 V, 85 C, averaged over the last 50 us of a 300 us run after a 100 us ramp.
+======================================  ========  ========
+Figure                                  VDD       VSS
+======================================  ========  ========
+Effective series resistance (ohm)       0.0227    0.0223
+Worst density, met1 and met2 (mA/um)    9.74      8.12
+Worst density, met3 and met4 (mA/um)    31.6      31.2
+======================================  ========  ========
+
+The gate feeds of the 60 units differ by 0.25 %, and the farthest finger's feed
+time constant is 0.050 ns. The drawn clamp measures 55.5 um by 105.7 um
+(5868 um2).
+
+6. Metal resistance in series
+=============================
+
+Because ``signoff/hubshunt.toml`` extracts capacitance only, the HBM testbench
+was rerun once on its extracted netlist with 0.0227 ohm in series with VDD and
+0.0223 ohm with VSS (the rails bench's figures), in a scratch copy of each
+corner's deck from ``signoff sim signoff/hubshunt.toml hbm``. The peak rail
+moved from 3.827 V to 3.827 V at tt, 3.793 V to 3.795 V at ss_cold, 4.025 V to
+4.027 V at ss_hot, 3.516 V to 3.517 V at ff_cold and 3.789 V to 3.785 V at
+ff_hot, because the peak comes before the array carries most of the current.
+The analog configuration, which extracts the distributed resistance, gives
+4.127 V at worst.
+
+7. Crossings
+============
+
+The supply crossings were run once on the extracted netlist with
+``signoff sim signoff/hubshunt.toml ripple standby --corner ss_cold --at vdd=1.98``
+and ``--corner ff_hot --at vdd=1.62``. The ripple gate peaked at 0.032 V and
+0.054 V, and standby was 109.8 nA and 410.2 nA. The wake rows already run both
+supplies at every corner, and the HBM testbench is unpowered. The block
+testbenches at the crossings are in *hubshunt block testbenches*, section 10.
+
+Sign-off's capacitance corners leave Magic's wiring capacitance unchanged. A
+scratch configuration with ss at -40 C and cap low and ff at 85 C and cap high
+gave exactly the figures of ss_cold and ff_hot. The wiring was therefore scaled
+by 0.8 and 1.2 in scratch copies of the extracted decks of hbm, ramp, wake and
+ripple at both corners. The worst figures were a peak rail of 3.862 V (ff_hot,
+1.2), a ramp gate peak of 0.204 V and a release of 0.350 us (ss_cold, 1.2), and
+a ripple gate peak of 0.049 V (ff_hot, 1.2). No row was missed.
+
+8. Outside the rows
+===================
+
+A scratch testbench applied the HBM pulse at 30 us to a rail already powered at
+1.8 V through the 2 ohm header (extracted netlist, tt). The latch did not set,
+and the supply's path through the header held the rail at 4.1 V. The note in
+*hubshunt design failures*, section 7.6, keeps this case.

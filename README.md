@@ -20,72 +20,134 @@ nfet_01v8 and pfet_01v8.
 ```
 
 A fast rail edge leaves the detector's capacitor node clk low, so trig rises
-with the rail. Above two NMOS thresholds trig sets the latch, ONB falls and the
-driver lifts the array gate to the rail. When clk has charged, trig falls, and
-a PBIAS pull-up charges the latch's hold node until the latch resets. On a slow
-ramp clk follows the rail, and the latch powers up reset.
+with the rail. Once the rail passes about 3 V, above the highest supply, the
+set stack and a set assist pull ONB low within a nanosecond and the driver
+lifts the array gate to the rail. When clk has charged, trig falls, and a PBIAS
+pull-up charges the latch's hold node until the latch resets. A 10 ns wake of
+the domain never reaches the set level, and on a slow ramp clk follows the
+rail, so the latch powers up reset.
 
 ## Results
 
-The table below gives the first transistor cut against the specification. Every
-figure comes from `signoff run signoff/hubshunt.toml` on the schematic with
-estimated wire loads, at tt, ss_cold, ss_hot, ff_cold and ff_hot. No figure is
-from an extracted layout yet.
+The table below gives the drawn clamp against the specification. Every figure
+comes from `signoff run signoff/hubshunt.toml` on the netlist that Magic
+extracts from the layout (capacitance only), at tt, ss_cold, ss_hot, ff_cold and
+ff_hot and in the 40-sample runs. The schematic column is
+`signoff sim signoff/hubshunt.toml BENCH --schematic`, without wiring. Rows
+marked own are the project's.
 
-| Row                                        | Limit        | Worst     | Where               |
-|--------------------------------------------|--------------|-----------|---------------------|
-| HBM peak rail, first 1 us                  | 5.0 V max    | 3.700 V   | ff_hot              |
-| HBM clamp share, 10 ns to 400 ns           | 90 % min     | 96.73 %   | ff_hot              |
-| Gate peak, 100 us ramp to 1.98 V           | 0.3 V max    | 0.190 V   | ff_hot              |
-| Same, 40 mismatch samples                  | 0.3 V max    | 0.199 V   | ff_hot, sample 24   |
-| Release after a 10 ns wake                 | 20 us max    | 0.872 us  | ss_cold, 1.98 V     |
-| Same, 40 mismatch samples                  | 20 us max    | 0.298 us  | ss_cold, sample 20  |
-| Bias start-up after a 10 ns wake           | 20 us max    | 14.55 us  | ss_cold, 1.62 V     |
-| Gate peak under PRBS9 ripple               | 0.3 V max    | 0.044 V   | ss_hot              |
-| Standby current                            | 250 nA max   | 112 nA    | tt                  |
-| Standby current, reported                  | none         | 5.66 uA   | ff_hot              |
-| Release at tt (stretch)                    | 5 us max     | 0.224 us  | tt, 1.8 V           |
-| Model against transistors                  | 5 % max      | not built | open                |
-| Gate peak, 20 us ramp (own row)            | 0.3 V max    | 0.204 V   | ss_cold             |
-| Gate peak, 100 us ramp, 40 samples (own)   | 0.3 V max    | 0.186 V   | ss_cold, sample 5   |
-| Release, second wake after 2 us (own)      | 20 us max    | 0.510 us  | ss_hot, 1.98 V      |
-| Release, second wake after 10 ms (own)     | 20 us max    | 0.879 us  | ss_hot, 1.98 V      |
+| Row                                          | Limit      | Extracted | Where                   | Schematic |
+|----------------------------------------------|------------|-----------|-------------------------|-----------|
+| HBM peak rail, first 1 us                    | 5.0 V max  | 4.025 V   | ss_hot                  | 3.691 V   |
+| Same, RC extraction (analog configuration)   | 5.0 V max  | 4.127 V   | ss_hot                  |           |
+| HBM clamp share, 10 ns to 400 ns             | 90 % min   | 96.87 %   | ff_hot                  | 96.82 %   |
+| Gate peak, 100 us ramp to 1.98 V             | 0.3 V max  | 0.205 V   | ss_cold                 | 0.190 V   |
+| Same, 40 mismatch samples                    | 0.3 V max  | 0.091 V   | ff_hot, sample 17       | 0.097 V   |
+| Release after a 10 ns wake                   | 20 us max  | 0.348 us  | ss_hot, 1.62 V          | 0.343 us  |
+| Same, 40 mismatch samples                    | 20 us max  | 0.355 us  | ss_cold, sample 24      | 0.321 us  |
+| Bias start-up after a 10 ns wake             | 20 us max  | 10.63 us  | ss_cold, 1.62 V         | 9.92 us   |
+| Gate peak under PRBS9 ripple                 | 0.3 V max  | 0.052 V   | ss_hot                  | 0.045 V   |
+| Standby current                              | 250 nA max | 136.0 nA  | tt                      | 125.1 nA  |
+| Standby current, reported                    | none       | 594.9 nA  | ff_hot                  | 573.7 nA  |
+| Release at tt (stretch)                      | 5 us max   | 0.242 us  | tt, 1.8 V               | 0.235 us  |
+| Area, reported                               | none       | 5868 um2  | 55.5 um x 105.7 um      |           |
+| Model against transistors                    | 5 % max    | not built | open                    |           |
+| Gate peak, 20 us ramp (own)                  | 0.3 V max  | 0.227 V   | ss_cold                 | 0.213 V   |
+| Gate peak, 100 us ramp, 40 samples (own)     | 0.3 V max  | 0.209 V   | ss_cold, sample 31      | 0.195 V   |
+| Release, second wake after 2 us (own)        | 20 us max  | 0.206 us  | ss_hot, 1.62 V          | 0.220 us  |
+| Release, second wake after 10 ms (own)       | 20 us max  | 0.345 us  | ss_hot, 1.62 V          | 0.338 us  |
+| ONB undecided, 10 ns wake (own)              | 20 ns max  | 3.06 ns   | ss_cold, 1.62 V         | 1.87 ns   |
+| Same, 40 samples at 1.98 V (own)             | 20 ns max  | 2.66 ns   | ss_cold, sample 31      | 1.81 ns   |
+| ONB undecided, second wakes (own)            | 20 ns max  | 2.84 ns   | ss_cold, 1.62 V, 10 ms  | 5.54 ns   |
+| Bias start-up, 40 samples, both supplies (own) | 20 us max | 15.01 us | ss_cold, 1.62 V, sample 13 | 16.22 us |
+| Standby current at ff_hot (own)              | 1 uA max   | 594.9 nA  | ff_hot                  | 573.7 nA  |
+| HBM peak rail at 2.0 A (own)                 | 5.0 V max  | 4.261 V   | ss_hot                  | 3.863 V   |
+| HBM clamp share at 2.0 A (own)               | 90 % min   | 96.36 %   | ff_hot                  | 97.27 %   |
+| Rail series resistance, VDD and VSS (own)    | 0.1 ohm max | 0.0227 ohm | VDD                  |           |
+| Rail current density, met1 and met2 (own)    | 25 mA/um max | 9.74 mA/um | VDD                 |           |
+| Rail current density, met3 and met4 (own)    | 50 mA/um max | 31.6 mA/um | VDD                 |           |
+| Gate feed spread between units (own)         | 10 % max   | 0.25 %    |                         |           |
+| Gate feed time constant, farthest finger (own) | 0.1 ns max | 0.050 ns |                        |           |
+
+At 2.67 A (4 kV), run outside CI with
+`signoff sim signoff/hubshunt.toml hbm_margin --at ipeak=2.67`, the peak rail is
+4.463 V at worst (ss_hot) and the least share 96.41 %. The blocks draw the
+standby current as below, from `benches/blocks/run.sh standby tt` and
+`standby ff_hot` (schematic with the extracted wiring loads).
+
+| Block    | tt (nA) | ff_hot (nA) |
+|----------|---------|-------------|
+| bias     | 93.89   | 145.5       |
+| detector | 27.57   | 139.8       |
+| delay    | 0.017   | 1.430       |
+| driver   | 0.063   | 25.28       |
+| array    | 3.568   | 263.4       |
+| total    | 125.1   | 575.4       |
 
 The nfet_01v8 model is characterised up to 1.95 V. Every HBM figure between
-2 V and 5 V extrapolates it and includes no snapback or breakdown.
+2 V and 5 V extrapolates it and includes no snapback or breakdown. The clamp
+does not fire on an HBM pulse into a rail that is already powered, a case
+outside the specification's unpowered ESD rows (*hubshunt design failures*,
+section 7.6). Per-corner figures, the crossings and the runs outside CI are in
+*hubshunt recorded runs*.
+
+## Layout
+
+The whole clamp is one Magic cell, hubshunt, drawn by `layout/hubshunt.tcl`
+from the kit's device generators. The 60 array units (10 fingers of 5 um at
+L = 0.15) sit in an 8 by 8 grid whose four centre slots are empty, so that a
+met2 H-tree feeds every unit through the same path. Drains and sources are
+strapped on met3 and met4 fingers to VDD and VSS buses on the left and right
+edges, whose labels are the pins. The control strip above the array holds the
+bias, detector, delay and driver blocks in their own tap rings, with the
+reference pair in a common-centroid row and the PMOS mirrors in one row. Its
+wiring is drawn from explicit track and trunk tables.
+
+![layout](doc/hubshunt_layout.png)
 
 ## Use
 
 ```
-make hbm     # main job: the HBM pulse at tt, prints the peak rail and the share
-make test    # short tests of the measurement and stimulus scripts
+make hbm     # main job: builds the layout, then the HBM pulse at tt
+make test    # short tests of the measurement, stimulus and rails scripts
 ```
 
-`make signoff` runs the whole sign-off, and `make blocks` the block testbenches
-at their corners. `.ci/run` installs what it needs, runs the tests and then
-`signoff run` on every configuration in `signoff/`.
+`make layout` builds `build/layout/hubshunt.gds` with Magic, `make rails` runs
+the rails bench on it, `make signoff` runs both sign-off configurations, and
+`make blocks` the block testbenches at their corners. `.ci/run` installs what
+it needs, runs the tests, builds the layout and then runs `signoff run` on
+every configuration in `signoff/`. The clamp contains no logic, so there is no
+Icarus testbench and no OpenROAD flow.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`). It runs the testbenches at every corner and mismatch sample
-and holds each figure to the locked limits in `signoff/hubshunt.limits.toml`.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. The current
-verdict is SIGNOFF OPEN, because the items in `signoff/pending` are not built
-yet: the layout with its DRC, LVS and extracted runs, the Verilog-A model and
-its agreement row, the second circuit fault, the layout fault and the
-datasheet.
+(`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed
+off. Two configurations judge the drawn cell.
+
+| Configuration                  | Kind   | Checks                                                        | Verdict       |
+|--------------------------------|--------|---------------------------------------------------------------|---------------|
+| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the rails bench, two planted faults | SIGNOFF OPEN |
+| `signoff/hubshunt_layout.toml` | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS, HBM peak rail with RC extraction at tt, ss_hot and ff_cold | SIGNOFF PASS |
+
+The models configuration stays OPEN because the items in `signoff/pending` are
+not built yet: the Verilog-A model and its agreement row, the second circuit
+fault and the datasheet. The planted faults are a driver stage drawn and
+netlisted at a tenth of its width, caught by the HBM share at three corners,
+and the VDD fingers' via3 rows left out of the layout, caught by the rails
+bench at 59.1 mA/um.
 
 ## Files
 
 | Path               | Contents                                                    |
 |--------------------|-------------------------------------------------------------|
 | `spice/`           | one subcircuit a block, the top cell, the array generator   |
+| `layout/`          | the Magic script of the whole clamp and the layout picture script |
 | `benches/`         | sign-off testbenches, and block testbenches in `blocks/`    |
-| `measure/`         | release and bias settle measure of the wake testbenches     |
-| `tests/`           | short tests, the PRBS9 generator and its output in `cases/`, planted faults in `faults/` |
-| `signoff/`         | sign-off configuration, locked limits and the pending list  |
-| `doc/`             | design review, design failures, recorded runs, block testbenches |
+| `measure/`         | release, bias settle and latch decision measure of the wake testbenches, and the rails bench |
+| `tests/`           | short tests, the PRBS9 generator and its output and the rails test layouts in `cases/`, planted faults in `faults/` |
+| `signoff/`         | sign-off configurations, locked limits and the pending list |
+| `doc/`             | design review, design failures, recorded runs, block testbenches, layout picture |
 
 The reference design is the paper *ESD power supply clamp circuit with a
 modified-RC network in 0.18 um CMOS*, sections 3.1 to 3.3.
