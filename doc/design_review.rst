@@ -119,7 +119,7 @@ The minor findings of the same review are kept below with their fixes.
        their leakage is wanted (start-up of the latch and of clk).
      - ramp rows at ff_hot
    * - A taper of 4 cannot drive 4.7 pF in three stages.
-     - Stages of 1/2, 16/4 and 120/60 um (P/N).
+     - Stages of 1/2, 16/4 and 156/60 um (P/N), the PMOS at L = 0.18.
      - hbm rows
    * - The hold shrinks as the HBM rail falls towards 2 V.
      - The hold capacitor is tied to the rail, so a falling rail pulls hold
@@ -128,7 +128,8 @@ The minor findings of the same review are kept below with their fixes.
      - hbm_clamp_share
    * - A fixed small step overruns CI.
      - Small steps only at edges, Gear integration, a time limit on each
-       bench. The whole run takes about 2.5 minutes on eight cores.
+       bench. With every row on the extracted layout, ``.ci/run`` took
+       19 minutes on eight cores in a clean clone.
      - ``.ci/run``
    * - Under ripple, clk settles at the ripple minimum.
      - clk stays near the ripple minimum, far above the first inverter's trip
