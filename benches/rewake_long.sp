@@ -20,7 +20,7 @@ xdut vdd_ip 0 hubshunt
 * 5 us and over the whole measured window, and the rest runs at up to 2 us.
 * On the extracted netlist at ss_cold, 1.98 V this took 75 s against 437 s
 * for a 100 ns step over the whole run, with the same release and a bias
-* settle 0.09 us longer.
+* settle 0.09 us longer, and 99 s with the voltage tolerance below.
 vstep1 step1 0 pulse(0 1 0      1n 1n 48n 100n 50)
 vstep2 step2 0 pulse(0 1 10.06m 1n 1n 48n 100n 600)
 rstep1 step1 0 1k

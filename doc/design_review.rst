@@ -235,8 +235,9 @@ on the extracted layout unless another run is named.
      - Serious
      - Fine step only in the first 5 us and the measured window, by pulse
        trains in the testbench. One extracted run took 75 s against 437 s, with
-       the same figures. At 85 C the run also stalled near VSS and needed a 100
-       uV voltage tolerance.
+       the same release and a bias settle 0.09 us longer. At 85 C the run
+       stalled near VSS, and with the 100 uV voltage tolerance that mends it
+       the same run takes 99 s.
      - rewake_long rows; the time of ``.ci/run``
    * - 15
      - A bus drawn a tenth of its width or a missing via stack passes DRC and

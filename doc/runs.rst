@@ -193,7 +193,7 @@ and the supply's path through the header held the rail at 4.1 V. The note in
 
 One extracted run of each bench, eight at a time, took 13 s (hbm, hbm_margin),
 6 s to 7 s (ramp, ramp20, wake, standby), 12 s (rewake_short), 48 s (ripple)
-and 75 s (rewake_long at ss_cold, 1.98 V, alone). Each bench's time limit is
+and 99 s (rewake_long at ss_cold, 1.98 V, alone). Each bench's time limit is
 set well above these. The RC-extracted HBM runs of the analog configuration
 take about 10 minutes each. ``.ci/run`` in a clean clone with an empty HOME took
 19 minutes on eight cores, of which the models configuration took 6 minutes
