@@ -10,7 +10,7 @@ BLOCKS  = array bias detector delay driver standby
 #------------------------------------------------------------------------------
 # Main job
 #------------------------------------------------------------------------------
-hbm: layout
+hbm: layout model
 	signoff sim $(CONFIG) hbm --corner tt --out build/hbm
 
 #------------------------------------------------------------------------------
@@ -25,7 +25,7 @@ check-array:
 #------------------------------------------------------------------------------
 # Sign-off
 #------------------------------------------------------------------------------
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/hubshunt_layout.toml
 
@@ -68,3 +68,41 @@ layout-png: layout
 
 rails: layout
 	@$(PYTHON) measure/rails.py $(LAYOUT_DIR)/hubshunt.gds
+
+#------------------------------------------------------------------------------
+# Verilog-A model
+#------------------------------------------------------------------------------
+MODEL_DIR ?= build/model
+
+.PHONY: model
+
+model: $(MODEL_DIR)/hubshunt.osdi
+
+$(MODEL_DIR)/hubshunt.osdi: model/hubshunt.va
+	@mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
+
+#------------------------------------------------------------------------------
+# Model records, too long for CI
+#------------------------------------------------------------------------------
+.PHONY: records records-hbm records-wake
+
+records: records-hbm records-wake
+
+records-hbm records-wake: records-%: layout model
+	$(PYTHON) measure/records.py $* --out build/records
+
+#------------------------------------------------------------------------------
+# Datasheet curves and tables
+#------------------------------------------------------------------------------
+# tables reads the last sign-off run of the models configuration, so it follows
+# the release run named in RUN.
+RUN ?= signoff run signoff/hubshunt.toml --release
+
+.PHONY: curves tables
+
+curves: layout model
+	$(PYTHON) doc/curves.py --out build/curves
+
+tables:
+	$(PYTHON) doc/tables.py --run build/signoff/hubshunt --name "$(RUN)"

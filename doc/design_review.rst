@@ -279,3 +279,70 @@ on the extracted layout unless another run is named.
      - The budget is each rail's effective series resistance at 1.33 A shared
        by the 60 units, 0.0227 ohm (VDD) and 0.0223 ohm (VSS).
      - rails_vdd_esr, rails_vss_esr
+
+5. Review of the model and the second fault
+===========================================
+
+The Verilog-A model was read against the extracted transistors as waveforms of
+rail, gate and latch under the HBM pulse at every corner, at the larger pulses
+of 2.0 A and 2.67 A, and after wakes at both supplies. The table below keeps
+each finding. Figures are from the model bench in ``signoff run
+signoff/hubshunt.toml`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - With one lag in the driver the model turned the array on early and read
+       7.0 % low at tt.
+     - Serious
+     - Threshold stages with lags, fitted at 10 % and 50 % of the gate. The
+       model reads 1.2 % to 2.1 % high at every corner.
+     - model_agreement
+   * - 22
+     - A dead-rail reset at 0.6 V released the model in the pulse's tail at
+       ff_hot (29 % error).
+     - Serious
+     - The level is 0.2 V, below the 0.33 V to which the transistor latch was
+       seen to hold.
+     - model_agreement
+   * - 23
+     - Array points with the gate above the rail held the driver's reverse
+       current, and the fit's worst error was 240 %.
+     - Serious
+     - Those points, gates above 3 V and currents below 10 mA are left out, and
+       the I-V has mobility loss and impact ionisation. Worst error 7 % to 11 %.
+     - ``tests/test_model.py``; model_agreement
+   * - 24
+     - The hold slope was read in the recovery from a dip below VSS.
+     - Minor
+     - It is read after a trig pulse with the rail steady. The dip is listed as
+       a limitation in *hubshunt datasheet*, section 9.
+     - ``tests/test_model.py`` (known-answer slope)
+   * - 25
+     - The model's off current came from the on-state fit, 2.9 uA at ff_hot.
+     - Minor
+     - An off current of its own, fitted to the grounded-gate sweep.
+     - the wake records in *hubshunt datasheet*, section 7.3
+   * - 26
+     - A set device at the minimum width (0.42 um) failed the peak rail row at
+       every corner, but its latch did not half set under the slower set ramp
+       up to 6 V, so the model bench could not fit it.
+     - Minor
+     - The planted fault draws it at 0.7 um. The model bench fits its set
+       level at 4.44 V against 2.88 V, and hbm_peak_rail fails at four
+       corners. A width of 1 um was caught at ss_hot alone, by 14 mV.
+     - fault set_nmos_width
+   * - 27
+     - The model's error grows with the pulse: 2.0 % to 3.4 % high at 2.0 A
+       and 2.7 % to 4.4 % at 2.67 A, where the rail edge is faster than the
+       faster set ramp.
+     - Minor
+     - Not mended. The datasheet gives the model's range.
+     - *hubshunt recorded runs*, section 11

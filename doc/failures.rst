@@ -364,3 +364,58 @@ through the header held the rail at 4.1 V. This is not mended. The
 specification's ESD rows are unpowered, and a powered event is limited here by
 the testbench's ideal supply, not by the clamp.
 
+
+8. Model
+========
+
+8.1 Single driver lag turned the array on early
+-----------------------------------------------
+
+The first model drove the gate through one first-order lag, matched at the
+delay from ONB to half gate. Its gate rose at once after the set, while the
+transistor driver waits about 0.4 ns and then rises within 0.3 ns, so the
+model clamp took the current early and read 3.56 V against 3.83 V at tt (7.0 %
+low). Each driver inverter is now a threshold that switches at half the rail,
+followed by a lag, and the fit matches the gate at 10 % and 50 % of the rail.
+The model then read 1.2 % to 2.1 % high at every corner.
+
+8.2 Dead-rail reset released the model in the pulse's tail
+----------------------------------------------------------
+
+The model reset its latch below a 0.6 V rail, so that it powers up reset. At
+ff_hot the pulse's tail took the rail below 0.6 V at 0.6 us, the model clamp
+let go, and the remaining current charged the decoupling to 4.89 V at 0.9 us
+(29 % error). The transistor latch held down to 0.33 V and beyond. The level is
+now 0.2 V.
+
+8.3 Driver current in the array I-V
+-----------------------------------
+
+The array's block run forces the gate with a source and holds ONB at the rail.
+Where the gate lay above the rail, the last driver PMOS conducted backwards into
+VDD (-1.6 A at a 5 V gate and a 0 V rail), and the fit reached a worst error of
+240 %. Those points are left out, and so are gates above 3 V and currents below
+10 mA, which an HBM event does not reach. At -40 C the current rose steeply above
+a 4 V rail, so the I-V gained mobility loss and an impact-ionisation term. The
+worst point error is now 7 % to 11 %.
+
+8.4 Hold slope read in the recovery from a dip
+----------------------------------------------
+
+The hold slope was first measured after a rail pulse to 4 V had set the latch.
+As the rail fell back, xphold pulled hold to -0.37 V, and the window then read
+its slow recovery (0.016 V/us at tt) rather than the pull-up (0.22 V/us). The
+slope is now taken after a trig pulse with the rail steady. The dip itself is
+not modelled, so the model's on-time after an HBM event is shorter than the
+transistors' (*hubshunt datasheet*, section 9).
+
+8.5 Off current extrapolated from the on state
+----------------------------------------------
+
+The array fit covers 10 mA and more, and its tail at a grounded gate gave the
+model 2.9 uA of standby at ff_hot against 0.6 uA on the transistors, and 11 uA
+at 1.62 V with the fitted DIBL. The model's current after a wake then never fell
+below 10 uA at ff_hot, 1.62 V, and its release read as none. The model now takes
+the on-state current's value at a grounded gate off and adds an off current of
+its own, a power of the rail fitted to the grounded-gate sweep (508 nA at 1.8 V
+at ff_hot, 149 nA at tt).

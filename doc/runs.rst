@@ -11,13 +11,14 @@ extracts it with Magic, capacitance only in ``signoff/hubshunt.toml`` and with
 resistance in ``signoff/hubshunt_layout.toml``. These commands made the
 figures:
 
-- ``signoff run signoff/hubshunt.toml`` (every locked and project row on the
-  extracted netlist, verdict SIGNOFF OPEN with only model_agreement open),
+- ``signoff run signoff/hubshunt.toml --release`` (every locked and project
+  row on the extracted netlist, the model bench and the planted faults, see
+  section 14),
 - ``signoff run signoff/hubshunt_layout.toml`` (DRC, LVS and the HBM peak rail
   with RC extraction, verdict SIGNOFF PASS),
 - ``signoff sim signoff/hubshunt.toml BENCH ... --schematic -j 8`` for every
   bench, for the schematic figures, which have no wiring capacitance,
-- the commands named in sections 6 to 8 for the runs outside CI,
+- the commands named in sections 6 to 8 and 11 to 13 for the runs outside CI,
 - ``benches/blocks/run.sh all`` for the block testbenches, whose tables are in
   *hubshunt block testbenches*.
 
@@ -199,3 +200,53 @@ take about 10 minutes each. ``.ci/run`` in a clean clone with an empty HOME took
 19 minutes on eight cores, of which the models configuration took 6 minutes
 and the analog configuration 13 minutes, and both verdicts were as in section 1.
 
+
+10. Model bench
+===============
+
+The model bench fitted the following parameters of the timing path and
+compared the model with the extracted transistors under the 1.33 A pulse. The
+set level and set time come from the rail at which the latch half sets under
+rail ramps of 0.5 V/ns and 2 V/ns, and the driver figures from ONB steps at
+fixed rails of 2.5 V to 4.5 V. Every parameter at every corner is in *hubshunt
+datasheet*, section 7.2.
+
+==========  =========  =========  =========  =========  =========  =========  =========  ========
+Corner      Set level  Set time   Driver     Driver     Hold       Peak rail  Peak rail  Error
+            (V)        (ns)       10 % (ns)  50 % (ns)  slope      transis-   model (V)  (%)
+                                                        (V/us)     tors (V)
+==========  =========  =========  =========  =========  =========  =========  =========  ========
+tt          2.881      0.271      0.469      0.600      0.228      3.827      3.894      1.75
+ss_cold     2.823      0.287      0.477      0.601      0.151      3.793      3.860      1.76
+ss_hot      2.960      0.279      0.538      0.686      0.221      4.025      4.110      2.10
+ff_cold     2.707      0.265      0.392      0.506      0.220      3.516      3.559      1.20
+ff_hot      2.935      0.238      0.434      0.572      0.359      3.789      3.853      1.66
+==========  =========  =========  =========  =========  =========  =========  =========  ========
+
+The clamp's own rail capacitance came out at 3.23 pF to 3.42 pF, and its off
+current at 1.8 V at 149 nA (tt) and 508 nA (ff_hot). The model runs high at
+every corner. Under the pulse its gate reaches 10 % of the rail 0.056 ns (tt)
+and 0.074 ns (ss_hot) later than the transistors' gate, and its peak comes
+correspondingly later and higher. Which part of the fitted timing path lags
+was not isolated.
+
+11. Model at larger pulses
+==========================
+
+The model fitted at each corner was run under the 2.0 A and 2.67 A pulses
+(a scratch script on the model bench's cards, the hbm stimulus with the peak
+current changed) and compared with the transistors' figures of section 2.
+
+==========  ==========  ==========  ==========  ==========
+Corner      2.0 A       2.0 A       2.67 A      2.67 A
+            model (V)   error (%)   model (V)   error (%)
+==========  ==========  ==========  ==========  ==========
+tt          4.150       2.67        4.379       3.71
+ss_cold     4.122       2.99        4.352       4.31
+ss_hot      4.407       3.41        4.659       4.39
+ff_cold     3.770       2.03        3.951       2.71
+ff_hot      4.084       2.36        4.290       3.26
+==========  ==========  ==========  ==========  ==========
+
+The error grows with the pulse because the rail edge at the set passes the
+2 V/ns of the faster set ramp, beyond which the set time is extrapolated.

@@ -23,7 +23,7 @@ DEFAULT_NAME      = "wake.dat"
 
 # Record reading --------------------------------------------------------------
 
-def read_record(path):
+def read_record(path, columns=COLUMNS, scale="time"):
     """Return the wrdata columns of path as numpy arrays keyed by lower-case name."""
     with open(path, encoding="utf-8") as handle:
         lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), 1)
@@ -42,10 +42,10 @@ def read_record(path):
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
         raise ValueError(f"{path}: duplicate column {', '.join(duplicates)} in header")
-    if names[0] != "time":
-        raise ValueError(f"{path}: first column is {names[0]!r}, expected 'time' "
+    if names[0] != scale:
+        raise ValueError(f"{path}: first column is {names[0]!r}, expected {scale!r} "
                          "(was the record written with wr_vecnames set?)")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise ValueError(f"{path}: missing column {', '.join(missing)}")
 
@@ -70,7 +70,7 @@ def read_record(path):
 
     table = np.array(rows)
     steps = np.diff(table[:, 0])
-    if np.any(steps <= 0.0):
+    if scale == "time" and np.any(steps <= 0.0):
         index = int(np.argmax(steps <= 0.0)) + 1
         raise ValueError(f"{path}: line {lines[index + 1][0]}: time does not increase")
     return {name: table[:, column] for column, name in enumerate(names)}

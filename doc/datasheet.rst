@@ -1,0 +1,308 @@
+=====================================
+hubshunt 1.8 V rail ESD clamp
+=====================================
+
+1. Design
+=========
+
+hubshunt is a two-terminal ESD clamp between the 1.8 V rail (VDD) and ground
+(VSS) of a gated SKY130 domain. It holds the rail at or below 5 V under a
+1.33 A human-body-model pulse (2 kV through 1.5 kohm) into the unpowered
+domain, stays off on slow power-up ramps and on supply ripple, and releases on
+its own after a 10 ns wake of the domain through its header switch. It uses
+only nfet_01v8 and pfet_01v8 and contains no poly resistor or MIM capacitor.
+
+.. code-block:: text
+
+    VDD ─┬─────────────┬───────────────┬──────────────┬─────────────┬────────
+         │             │               │              │             │
+     ┌───┴────┐ nbias ┌┴─────────┐ trig┌┴───────────┐ onb┌┴───────┐ gate┌┴───────┐
+     │  bias  ├──────►│ detector ├────►│   delay    ├───►│ driver ├────►│ array  │
+     │        ├──┐    │ RC + inv │     │ latch+hold │    │ 3 inv  │     │3000 um │
+     └───┬────┘  │    └┬─────────┘     └▲──────┬────┘    └┬───────┘     └┬───────┘
+         │       └──────────── pbias ───┘      │          │              │
+    VSS ─┴─────────────┴───────────────────────┴──────────┴──────────────┴────────
+
+A large NMOS array (60 units of 10 fingers, 5 um by 0.15 um, 3000 um in all)
+conducts the pulse. Its gate is driven by three tapered inverters from a
+cross-coupled latch. The detector is a modified-RC network: a subthreshold
+PMOS resistor, biased from a resistorless current reference, charges a small
+MOS capacitor (node clk) with a time constant near 1 us. A fast rail edge
+leaves clk low, so the detector output trig follows the rail. Once trig passes
+the set level of about 3 V, above the highest supply, the set stack and a set
+assist pull ONB low and the driver lifts the gate to the rail. When clk has
+charged, trig falls and a pull-up mirrored from the reference charges the
+latch's hold node until the latch resets.
+
+A 10 ns wake never reaches the set level, so the clamp draws only its own
+charging current and releases within 0.35 us. On a slow ramp clk follows the
+rail and the latch powers up reset.
+
+2. Pins
+=======
+
+The clamp has two pins, both on met4 buses at the cell's edges.
+
+=====  ======  ===========================================================
+Pin    Type    Function
+=====  ======  ===========================================================
+VDD    supply  Protected rail, 1.8 V nominal (left bus, met3 and met4)
+VSS    ground  Domain ground and array source and body (right bus)
+=====  ======  ===========================================================
+
+3. Operating conditions
+=======================
+
+The characteristics of section 4 hold over the following conditions, which
+are those of the specification and of the testbenches.
+
+==================================  ========  ========  ========  ======
+Condition                           Min       Typ       Max       Unit
+==================================  ========  ========  ========  ======
+Supply (VDD to VSS)                 1.62      1.8       1.98      V
+Temperature                         -40       27        85        C
+Domain decoupling on the rail                 500                 pF
+Header resistance at a wake                   2                   ohm
+Wake edge, 0 to supply                        10                  ns
+Power-up ramp, 0 to supply          20                            us
+HBM pulse into the unpowered rail             1.333     2.0       A
+Supply ripple, PRBS9 at 500 Mb/s              0.6                 V pp
+==================================  ========  ========  ========  ======
+
+The 2.0 A pulse (3 kV) is held by the project's own rows, and 2.67 A (4 kV)
+was run once outside CI (*hubshunt recorded runs*, section 2).
+
+4. Electrical characteristics
+=============================
+
+Every figure in the table below comes from the netlist that Magic extracts
+from the drawn layout (capacitance only), in ``signoff run
+signoff/hubshunt.toml --release`` (*hubshunt recorded runs*, section 10). Min
+and max are taken over the five corners, the supplies of each row and its
+mismatch samples, and typ is the figure at tt and its own supply. The limits
+are the specification's, except rows the specification only reports and the
+project's own rows, which follow the locked rows. The model row compares the
+Verilog-A model with the same extracted netlist.
+
+.. include:: characteristics.rst
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). With resistance
+extracted as well (``signoff run signoff/hubshunt_layout.toml``), the HBM peak
+rail is 4.127 V at ss_hot. The schematic, without wiring, gives a peak rail
+0.3 V lower (3.691 V at ss_hot), and the README lists every schematic figure
+beside the extracted one.
+
+Standby current at ff_hot (1.98 V, 85 C) is 594.9 nA, of which the array's
+off-state leakage is 263.4 nA and the bias generator's 145.5 nA.
+
+5. Typical curves
+=================
+
+Each plot names the run that made it in its footnote. ``make curves``
+(``doc/curves.py``) reruns every one with ``signoff sim signoff/hubshunt.toml``
+on the extracted netlist.
+
+.. figure:: curve_hbm.png
+
+   Rail and gate under the 1.33 A HBM pulse at tt and at ss_hot, the worst
+   corner. The peak comes as the array turns on, 0.5 ns after the latch sets
+   at a rail of about 3.2 V. At the current's peak (10 ns) the array holds the
+   rail near 1.7 V.
+
+.. figure:: curve_wake.png
+
+   Clamp current after a 10 ns wake to 1.62 V and 1.98 V at tt. The current
+   falls below 10 uA within 0.4 us, and the latch does not set.
+
+.. figure:: curve_ramp.png
+
+   Rail and gate during the 100 us power-up to 1.98 V at ff_hot.
+
+.. figure:: curve_ripple.png
+
+   Rail and gate under 0.6 V peak-to-peak PRBS9 ripple at 500 Mb/s, ff_hot,
+   with no decoupling.
+
+.. figure:: curve_array_iv.png
+
+   Array current against the rail with the gate forced, from the model
+   bench's block run at tt (points), and the model's fitted I-V (lines).
+
+.. figure:: curve_model.png
+
+   The Verilog-A model against the extracted transistors under the 1.33 A
+   HBM pulse at tt.
+
+6. Layout
+=========
+
+The clamp is one Magic cell, hubshunt, of 55.5 um by 105.7 um (5868 um2),
+drawn by ``layout/hubshunt.tcl`` from the kit's device generators. The 60
+array units sit in an 8 by 8 grid with the four centre slots empty, so that a
+met2 H-tree feeds every unit gate through the same path (0.25 % spread,
+0.050 ns to the farthest finger). Drains and sources are strapped on met3 and
+met4 fingers to the VDD bus on the left and the VSS bus on the right, with an
+effective series resistance of 0.0227 ohm and 0.0223 ohm at 1.33 A. The
+control strip above the array holds the bias, detector, delay and driver
+blocks in their own tap rings, the reference pair in a common-centroid row and
+the PMOS mirrors in one row. The cell is clean in KLayout's and Magic's DRC and
+matches its schematic in LVS.
+
+.. figure:: hubshunt_layout.png
+
+   The drawn clamp (``make layout-png``).
+
+7. Model
+========
+
+7.1 Equations
+-------------
+
+``model/hubshunt.va`` is a Verilog-A model of the clamp between VDD and VSS
+for full-chip ESD and power-up simulations. ``make model`` compiles it with
+OpenVAF, and ngspice loads it with ``osdi``. It is continuous in time, because
+OpenVAF compiles cross, timer, transition, idtmod and absdelay but simulates
+them wrongly. The states are clk, the latch state s (0 reset, 1 set), hold,
+two driver stages and the gate. With V the rail and rise(x) = (1 + tanh(x /
+0.05 V)) / 2, they obey:
+
+.. code-block:: text
+
+    clk       d clk/dt  = clk_couple dV/dt + clk_slew tanh((V - clk) / clk_linear)
+    trig      trig      = V (1 - rise(clk - trig_trip V))
+    latch     set_time ds/dt = set (1 - s) - (1 - set)(reset + dead) s + 4 s (1 - s)(s - 1/2)
+              set   = rise(trig - set_level)
+              reset = rise(hold - hold_level), with a 0.02 V width
+              dead  = rise(0.2 V - V)
+    hold      d hold/dt = hold_slope tanh((V - hold) / clk_linear) - rise(trig - 0.6 V) hold / 1 ns
+    driver    tau_s dx1/dt = V rise(s - 1/2) - x1
+              tau_s dx2/dt = V rise(x1 - V/2) - x2
+              tau_o dVg/dt = V rise(x2 - V/2) - Vg
+              tau_o = (driver_delay - driver_start) / ln 1.8
+              tau_s = (driver_delay / ln 2 - tau_o) / 2
+    array     veff = 2 n vt ln(1 + exp((Vg - array_vth + array_eta V) / (2 n vt)))
+              I = array_k veff^alpha / (1 + array_theta veff) tanh(V / (array_knee veff + 0.05 V))
+                  (1 + array_lambda V + array_impact exp(-array_field / V))
+                  + rail_capacitance dV/dt
+
+The detector's clk is charged by the reference current into its capacitance,
+clk_slew being their ratio, and takes clk_couple of every rail edge through
+the PMOS resistor's capacitance. The latch is a continuous bistable state that
+trig sets and hold resets. Each driver inverter switches at half the rail and
+then slews as a first-order lag. The dead-rail term resets the latch below
+0.2 V, as the transistor latch powers up reset, and keeps the start point a
+single solution.
+
+7.2 Fit
+-------
+
+The model bench (``measure/model.py``, bench model in
+``signoff/hubshunt.toml``) fits the parameters at each corner from block runs
+on the extracted transistors, which it drives through sign-off's header and
+netlist with sources on the clamp's labelled inner nets. It writes no cache
+and shares no results with other benches. The block runs are these:
+
+==========  ================================================  ===============================
+Run         Stimulus                                          Parameters
+==========  ================================================  ===============================
+array       gate forced from 0.6 V to 5 V, ONB held at the     array_* (points of 10 mA or more,
+            rail, rail swept 0 V to 5 V                        gate at most 3 V and the rail)
+edges       ONB stepped low at fixed rails of 2.5, 3.5 and     driver_start, driver_delay
+            4.5 V                                              (10 % and 50 % of the gate)
+edges       rail ramped at 0.5 V/ns and 2 V/ns, nothing        set_level, set_time (rail at
+            forced                                             half set), rail_capacitance
+reset       latch set by a rail and trig pulse, hold forced    hold_level
+            from 0 V to the supply in 2 us
+slow        10 ns power-up, a 0.5 V rail step at 25 us         clk_couple, clk_slew,
+                                                               clk_linear, trig_trip
+slow        trig pulse at 20 us with the rail steady           hold_slope
+==========  ================================================  ===============================
+
+It then runs the hbm stimulus on the transistors and on the model and prints
+peak_error_pct, the difference of their peak rails over the first
+microsecond relative to the transistors', with every fitted parameter. The
+fitted parameters at each corner are given in the table below.
+
+.. include:: model_parameters.rst
+
+The model's peak rail is 1.2 % to 2.1 % above the transistors' at 1.33 A. The
+model range is the HBM edge between the two set ramps. At 2.0 A the model reads
+2.0 % to 3.4 % high, and at 2.67 A 2.7 % to 4.4 % high, because the rail edge
+is then faster than the faster set ramp (*hubshunt recorded runs*, section 11).
+
+7.3 Records on the model
+------------------------
+
+Records too long for CI run on the model fitted at each corner by a fresh
+model bench (``make records-hbm`` and ``make records-wake``,
+``measure/records.py``). The first table gives the peak rail over the HBM
+levels.
+
+.. include:: records_hbm.rst
+
+The second table gives a 10 ns wake followed by a second one after 1 us to
+10 ms, both supplies.
+
+.. include:: records_wake.rst
+
+On the model no wake sets the latch at any gap, corner or supply, because the
+fitted set level (2.71 V to 2.96 V) lies above the highest supply. The model's
+current after a wake is the charging current of its 3.4 pF rail capacitance,
+so it falls below 10 uA within 21 ns. The transistors release in 0.15 us to
+0.35 us, because their reference and detector draw tens of microamperes while
+they start, which the model leaves out.
+
+8. Verification
+===============
+
+``.ci/run`` runs the tests, builds the layout and the model, and runs
+``signoff run`` on both configurations. ``signoff/hubshunt.toml`` judges every
+locked and project row on the extracted netlist at the five corners, both
+supplies where a row names them, and 40 fixed-seed mismatch samples for the
+ramp at ff_hot and ss_cold, the wake at ss_cold and the bias start-up at
+ss_cold. ``signoff/hubshunt_layout.toml`` holds the drawn cell to DRC, LVS and
+the HBM peak rail with RC extraction at tt, ss_hot and ff_cold. The crossings
+(ss at 1.98 V, ff at 1.62 V, and the wiring scaled by 0.8 and 1.2 in place of
+the kit's capacitance corners, which leave Magic's wiring unchanged) were run
+once outside CI and missed no row (*hubshunt recorded runs*, section 7).
+
+Three planted faults, each a patch applied by sign-off to a copy of the
+project, must each fail the row given below.
+
+====================  =====================================================  ==========================
+Fault                 Slip                                                   Caught by
+====================  =====================================================  ==========================
+driver_pmos_width     last driver PMOS drawn and netlisted at a tenth of     hbm_clamp_share at three
+                      its width                                              corners
+set_nmos_width        set device xnset drawn and netlisted at 0.7 um for     hbm_peak_rail at four
+                      3 um, which moves the fitted set_level from 2.88 V     corners (5.52 V at ss_hot)
+                      to 4.44 V at tt
+layout_vdd_finger_vias  via3 rows of the VDD fingers left out of the layout  rails_vdd_density_m34
+                                                                             (59.1 mA/um)
+====================  =====================================================  ==========================
+
+The clamp contains no logic, so there is no Icarus testbench and no OpenROAD
+flow.
+
+9. Limitations
+==============
+
+- nfet_01v8 and pfet_01v8 are characterised up to 1.95 V. Every HBM figure
+  between 2 V and 5 V extrapolates the models, which contain no snapback or
+  breakdown.
+- Sign-off extracts capacitance only. The HBM testbench was rerun with the
+  rails' series resistance (0.0227 ohm and 0.0223 ohm), which moved the peak
+  rail by 4 mV at most, and the analog configuration, which extracts the
+  distributed resistance, gives 4.127 V at worst.
+- The clamp does not fire on an HBM pulse into a rail that is already powered,
+  which lies outside the specification's unpowered rows (*hubshunt design
+  failures*, section 7.6). The supply's path through the 2 ohm header then
+  holds the rail at 4.1 V. The model does not fire either, and peaks at
+  4.42 V at tt (a scratch testbench on the model bench's tt card).
+- The model's hold node starts from 0 V. In the transistors an HBM rail that
+  falls back pulls hold below VSS first, so the transistor clamp stays on
+  longer after an ESD event than the model.
+- The model has no reference start-up, so its pull-up and detector currents
+  are present from the first instant, and its driver delay is the mean over
+  rails of 2.5 V to 4.5 V.

@@ -30,11 +30,13 @@ rail, so the latch powers up reset.
 ## Results
 
 The table below gives the drawn clamp against the specification. Every figure
-comes from `signoff run signoff/hubshunt.toml` on the netlist that Magic
-extracts from the layout (capacitance only), at tt, ss_cold, ss_hot, ff_cold and
-ff_hot and in the 40-sample runs. The schematic column is
-`signoff sim signoff/hubshunt.toml BENCH --schematic`, without wiring. Rows
-marked own are the project's.
+in the extracted column comes from `signoff run signoff/hubshunt.toml --release`
+on the netlist that Magic extracts from the layout (capacitance only), at tt,
+ss_cold, ss_hot, ff_cold and ff_hot and in the 40-sample runs. The model row
+compares the Verilog-A model with that extracted netlist. The schematic column
+is `signoff sim signoff/hubshunt.toml BENCH --schematic`, without wiring. Rows
+marked own are the project's. The datasheet (`doc/datasheet.rst`) gives min,
+typ and max of every row.
 
 | Row                                          | Limit      | Extracted | Where                   | Schematic |
 |----------------------------------------------|------------|-----------|-------------------------|-----------|
@@ -48,10 +50,10 @@ marked own are the project's.
 | Bias start-up after a 10 ns wake             | 20 us max  | 10.63 us  | ss_cold, 1.62 V         | 9.92 us   |
 | Gate peak under PRBS9 ripple                 | 0.3 V max  | 0.052 V   | ss_hot                  | 0.045 V   |
 | Standby current                              | 250 nA max | 136.0 nA  | tt                      | 125.1 nA  |
-| Standby current, reported                    | none       | 594.9 nA  | ff_hot                  | 573.7 nA  |
+| Standby current at ff_hot, reported          | none       | 594.9 nA  | ff_hot, 1.98 V, 85 C    | 573.7 nA  |
 | Release at tt (stretch)                      | 5 us max   | 0.242 us  | tt, 1.8 V               | 0.235 us  |
 | Area, reported                               | none       | 5868 um2  | 55.5 um x 105.7 um      |           |
-| Model against transistors                    | 5 % max    | not built | open                    |           |
+| Model against transistors (model)            | 5 % max    | 2.13 %    | ss_hot                  |           |
 | Gate peak, 20 us ramp (own)                  | 0.3 V max  | 0.227 V   | ss_cold                 | 0.213 V   |
 | Gate peak, 100 us ramp, 40 samples (own)     | 0.3 V max  | 0.209 V   | ss_cold, sample 31      | 0.195 V   |
 | Release, second wake after 2 us (own)        | 20 us max  | 0.206 us  | ss_hot, 1.62 V          | 0.220 us  |
@@ -105,19 +107,36 @@ wiring is drawn from explicit track and trunk tables.
 
 ![layout](doc/hubshunt_layout.png)
 
+## Model
+
+`model/hubshunt.va` is a Verilog-A model of the clamp between VDD and VSS for
+full-chip ESD and power-up simulations: the array's I-V against gate and rail,
+clk charged by the reference current into its capacitance, the latch as a
+continuous bistable state that trig sets and hold resets, hold charged by the
+pull-up, and the driver as three threshold stages with first-order lags. It is
+continuous in time, so it compiles in OpenVAF (`make model`) and loads in
+ngspice with `osdi`. The model bench (`measure/model.py`) fits its parameters
+at each corner from block runs on the extracted transistors and compares it
+with them under the HBM pulse. Its peak rail is 1.2 % to 2.1 % above the
+transistors' at 1.33 A. Records too long for CI run on the model
+(`make records-hbm`, `make records-wake`); the datasheet holds their tables.
+
 ## Use
 
 ```
-make hbm     # main job: builds the layout, then the HBM pulse at tt
-make test    # short tests of the measurement, stimulus and rails scripts
+make hbm     # main job: builds the layout and the model, then the HBM pulse at tt
+make test    # short tests of the measurement, fit, stimulus and rails scripts
 ```
 
-`make layout` builds `build/layout/hubshunt.gds` with Magic, `make rails` runs
-the rails bench on it, `make signoff` runs both sign-off configurations, and
-`make blocks` the block testbenches at their corners. `.ci/run` installs what
-it needs, runs the tests, builds the layout and then runs `signoff run` on
-every configuration in `signoff/`. The clamp contains no logic, so there is no
-Icarus testbench and no OpenROAD flow.
+`make layout` builds `build/layout/hubshunt.gds` with Magic, `make model`
+compiles the model with OpenVAF, `make rails` runs the rails bench, `make
+signoff` runs both sign-off configurations, and `make blocks` the block
+testbenches at their corners. `make curves` remakes the datasheet's plots from
+fresh `signoff sim` runs (it needs matplotlib), and `make tables` its tables
+from the last release run. `.ci/run` installs what it needs, runs the tests,
+builds the layout and the model and then runs `signoff run` on every
+configuration in `signoff/`. The clamp contains no logic, so there is no Icarus
+testbench and no OpenROAD flow.
 
 ## Sign-off
 
@@ -127,15 +146,15 @@ off. Two configurations judge the drawn cell.
 
 | Configuration                  | Kind   | Checks                                                        | Verdict       |
 |--------------------------------|--------|---------------------------------------------------------------|---------------|
-| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the rails bench, two planted faults | SIGNOFF OPEN |
+| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the model bench, the rails bench, three planted faults | SIGNOFF PASS |
 | `signoff/hubshunt_layout.toml` | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS, HBM peak rail with RC extraction at tt, ss_hot and ff_cold | SIGNOFF PASS |
 
-The models configuration stays OPEN because the items in `signoff/pending` are
-not built yet: the Verilog-A model and its agreement row, the second circuit
-fault and the datasheet. The planted faults are a driver stage drawn and
-netlisted at a tenth of its width, caught by the HBM share at three corners,
-and the VDD fingers' via3 rows left out of the layout, caught by the rails
-bench at 59.1 mA/um.
+The planted faults are a driver stage drawn and netlisted at a tenth of its
+width, caught by the HBM share at three corners, the set device xnset drawn and
+netlisted at 0.7 um for 3 um, which moves the fitted set level from 2.88 V to
+4.44 V at tt and is caught by the HBM peak rail at four corners, and the VDD
+fingers' via3 rows left out of the layout, caught by the rails bench at
+59.1 mA/um.
 
 ## Files
 
@@ -144,10 +163,11 @@ bench at 59.1 mA/um.
 | `spice/`           | one subcircuit a block, the top cell, the array generator   |
 | `layout/`          | the Magic script of the whole clamp and the layout picture script |
 | `benches/`         | sign-off testbenches, and block testbenches in `blocks/`    |
-| `measure/`         | release, bias settle and latch decision measure of the wake testbenches, and the rails bench |
+| `model/`           | the Verilog-A model                                          |
+| `measure/`         | release, bias settle and latch decision measure of the wake testbenches, the rails bench, the model bench and the model records |
 | `tests/`           | short tests, the PRBS9 generator and its output and the rails test layouts in `cases/`, planted faults in `faults/` |
 | `signoff/`         | sign-off configurations, locked limits and the pending list |
-| `doc/`             | design review, design failures, recorded runs, block testbenches, layout picture |
+| `doc/`             | datasheet with its plots, tables and their scripts, design review, design failures, recorded runs, block testbenches |
 
 The reference design is the paper *ESD power supply clamp circuit with a
 modified-RC network in 0.18 um CMOS*, sections 3.1 to 3.3.
