@@ -75,14 +75,15 @@ was run once outside CI (*hubshunt recorded runs*, section 2).
 4. Electrical characteristics
 =============================
 
-Every figure in the table below comes from the netlist that Magic extracts
-from the drawn layout (capacitance only), in ``signoff run
-signoff/hubshunt.toml --release`` (*hubshunt recorded runs*, section 10). Min
-and max are taken over the five corners, the supplies of each row and its
-mismatch samples, and typ is the figure at tt and its own supply. The limits
-are the specification's, except rows the specification only reports and the
-project's own rows, which follow the locked rows. The model row compares the
-Verilog-A model with the same extracted netlist.
+Every figure in the table below comes from ``signoff run
+signoff/hubshunt.toml --release`` (*hubshunt recorded runs*, section 14). The
+source column says whether a figure was simulated on the netlist that Magic
+extracts from the drawn layout (capacitance only), read from the drawn metal
+by the rails bench, or compares the Verilog-A model with that extracted
+netlist. Min and max are taken over the five corners, the supplies of each row
+and its mismatch samples, and typ is the figure at tt and its own supply. The
+limits are the specification's, except the rows that it only reports and the
+project's own rows, which follow the locked rows.
 
 .. include:: characteristics.rst
 
@@ -270,17 +271,23 @@ once outside CI and missed no row (*hubshunt recorded runs*, section 7).
 Three planted faults, each a patch applied by sign-off to a copy of the
 project, must each fail the row given below.
 
-====================  =====================================================  ==========================
-Fault                 Slip                                                   Caught by
-====================  =====================================================  ==========================
-driver_pmos_width     last driver PMOS drawn and netlisted at a tenth of     hbm_clamp_share at three
-                      its width                                              corners
-set_nmos_width        set device xnset drawn and netlisted at 0.7 um for     hbm_peak_rail at four
-                      3 um, which moves the fitted set_level from 2.88 V     corners (5.52 V at ss_hot)
-                      to 4.44 V at tt
-layout_vdd_finger_vias  via3 rows of the VDD fingers left out of the layout  rails_vdd_density_m34
-                                                                             (59.1 mA/um)
-====================  =====================================================  ==========================
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - driver_pmos_width
+     - last driver PMOS drawn and netlisted at a tenth of its width
+     - hbm_clamp_share at three corners (86.45 % at ss_hot)
+   * - set_nmos_width
+     - set device xnset drawn and netlisted at 0.7 um for 3 um, which moves
+       the fitted set_level from 2.88 V to 4.44 V at tt
+     - hbm_peak_rail at four corners (5.525 V at ss_hot)
+   * - layout_vdd_finger_vias
+     - via3 rows of the VDD fingers left out of the layout
+     - rails_vdd_density_m34 (59.1 mA/um)
 
 The clamp contains no logic, so there is no Icarus testbench and no OpenROAD
 flow.

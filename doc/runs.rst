@@ -187,7 +187,9 @@ a ripple gate peak of 0.049 V (ff_hot, 1.2). No row was missed.
 A scratch testbench applied the HBM pulse at 30 us to a rail already powered at
 1.8 V through the 2 ohm header (extracted netlist, tt). The latch did not set,
 and the supply's path through the header held the rail at 4.1 V. The note in
-*hubshunt design failures*, section 7.6, keeps this case.
+*hubshunt design failures*, section 7.6, keeps this case. The same stimulus on
+the model, with the model bench's card at tt, peaked at 4.42 V and did not set
+its latch either.
 
 9. Run time
 ===========
@@ -199,7 +201,8 @@ set well above these. The RC-extracted HBM runs of the analog configuration
 take about 10 minutes each. ``.ci/run`` in a clean clone with an empty HOME took
 19 minutes on eight cores, of which the models configuration took 6 minutes
 and the analog configuration 13 minutes, and both verdicts were as in section 1.
-
+The model bench, added since, takes 4 minutes a corner with its five block and
+HBM runs in series, and the five corners ran side by side in 4 minutes.
 
 10. Model bench
 ===============
@@ -250,3 +253,65 @@ ff_hot      4.084       2.36        4.290       3.26
 
 The error grows with the pulse because the rail edge at the set passes the
 2 V/ns of the faster set ramp, beyond which the set time is extrapolated.
+
+12. Model records
+=================
+
+``make records-hbm`` and ``make records-wake`` refitted the model at tt, ss_hot
+and ff_cold, and at tt, ss_cold and ff_hot, with a fresh model bench each, and
+wrote the tables of *hubshunt datasheet*, section 7.3. Every run finished. The
+HBM peak rail on the model rises from 3.36 V at 0.5 kV to 3.89 V at 2 kV at tt,
+and is 4.11 V at 2 kV at ss_hot. No wake set the model's latch at any gap from
+1 us to 10 ms, and its current fell below 10 uA within 21 ns of the second
+edge.
+
+13. Planted faults
+==================
+
+The release run caught each planted fault in its copy of the project. The
+second circuit fault was chosen from the candidates below, each drawn and
+netlisted alike (LVS matched) and run with
+``signoff sim signoff/hubshunt.toml hbm`` at every corner in a scratch copy.
+
+=================================  ===========================  ==============================
+Candidate                          HBM peak rail (V)            Model bench
+=================================  ===========================  ==============================
+xnset at 0.42 um (minimum)         5.49 to 6.49, every corner   no fit: ONB never fell through
+                                                                half the rail on the 0.5 V/ns
+                                                                ramp up to 6 V
+xnset at 0.7 um (planted)          4.71 to 5.52, four corners   set_level 4.442 V, set_time
+                                   over 5 V                     0.057 ns at tt; error 1.68 %
+xnset at 1 um                      4.24 to 5.01, ss_hot alone   set_level 3.861 V at tt
+xnset at 1.5 um                    3.88 to 4.54, none over 5 V  not run
+=================================  ===========================  ==============================
+
+The clean design fits a set level of 2.881 V and a set time of 0.271 ns at tt.
+Five more candidates were dropped. xnset at W = 0.5 and L = 3 broke the drawn
+wiring and LVS. xnset and xnenable both at 0.42 um raised the peak rail to
+6.67 V to 8.17 V, but the ss_cold run did not finish. xpb at 10 um made the
+control strip taller than the rail buses reach, and xpb at 4 um left three
+corners unfinished. xnpull and xnarm at the minimum width left the latch half
+set, with trig to gate at 2.5 ns to 4.7 ns and three corners unfinished. The
+fault results of the release run are these:
+
+======================  =======================  ==============================
+Fault                   Row                      Figure
+======================  =======================  ==============================
+driver_pmos_width       hbm_clamp_share          86.45 % at ss_hot, 3 corners
+                                                 under 90 %
+set_nmos_width          hbm_peak_rail            5.525 V at ss_hot, 4 corners
+                                                 over 5 V
+layout_vdd_finger_vias  rails_vdd_density_m34    59.1 mA/um against 50
+======================  =======================  ==============================
+
+14. Release run
+===============
+
+``signoff run signoff/hubshunt.toml --release`` passed every locked and
+project row on the extracted netlist and caught the three planted faults. Its
+spec check took 487 s and the whole run 11 minutes on eight cores. Its last
+line was:
+
+.. code-block:: text
+
+    SIGNOFF PASS hubshunt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals

@@ -42,8 +42,18 @@ MODEL_FIGURES = (
 )
 
 
+# Where a row's figure comes from, by row name; every other row is simulated on
+# the extracted netlist
+SOURCES = (("model_", "model against extracted"), ("rails_", "drawn metal"),
+           ("gate_feed_", "drawn metal"), ("area", "drawn layout"))
+
+
 class TableError(Exception):
     pass
+
+
+def source(name):
+    return next((text for prefix, text in SOURCES if name.startswith(prefix)), "extracted")
 
 
 def number(text):
@@ -96,9 +106,9 @@ def characteristics(spec):
         if not cells[2] or not any(abs(value - float(cells[2])) <= 1e-3 * abs(float(cells[2])) + 1e-12
                                    for _, value, _ in values[name]):
             raise TableError(f"row {name} does not hold the worst value {cells[2]!r} of table.md")
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 9 9 9 7 14", "",
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 36 10 8 8 8 6 12 12", "",
              "   * - Characteristic", "     - Limit", "     - Min", "     - Typ", "     - Max",
-             "     - Unit", "     - Worst at"]
+             "     - Unit", "     - Worst at", "     - Source"]
     for name, cells in zip(names, table_rows):
         about, limit, worst, unit, where, least, greatest, status = cells
         points = values.get(name)
@@ -106,7 +116,7 @@ def characteristics(spec):
             raise TableError(f"no values for row {name}")
         lines += [f"   * - {about}", f"     - {limit.replace('at most ', 'max ').replace('at least ', 'min ')}",
                   f"     - {number(least)}", f"     - {typical(points):.4g}", f"     - {number(greatest)}",
-                  f"     - {unit}", f"     - {where} ({status})"]
+                  f"     - {unit}", f"     - {where} ({status})", f"     - {source(name)}"]
     return lines
 
 

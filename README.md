@@ -53,7 +53,7 @@ typ and max of every row.
 | Standby current at ff_hot, reported          | none       | 594.9 nA  | ff_hot, 1.98 V, 85 C    | 573.7 nA  |
 | Release at tt (stretch)                      | 5 us max   | 0.242 us  | tt, 1.8 V               | 0.235 us  |
 | Area, reported                               | none       | 5868 um2  | 55.5 um x 105.7 um      |           |
-| Model against transistors (model)            | 5 % max    | 2.13 %    | ss_hot                  |           |
+| Model against transistors (model)            | 5 % max    | 2.10 %    | ss_hot                  |           |
 | Gate peak, 20 us ramp (own)                  | 0.3 V max  | 0.227 V   | ss_cold                 | 0.213 V   |
 | Gate peak, 100 us ramp, 40 samples (own)     | 0.3 V max  | 0.209 V   | ss_cold, sample 31      | 0.195 V   |
 | Release, second wake after 2 us (own)        | 20 us max  | 0.206 us  | ss_hot, 1.62 V          | 0.220 us  |
