@@ -72,9 +72,10 @@ def read_card(path):
     parameters = {}
     for line in Path(path).read_text().splitlines()[1:]:
         found = re.fullmatch(r"\+\s*(\w+)\s*=\s*(\S+)", line.strip())
-        if not found:
-            raise RecordError(f"{path}: unreadable line {line!r}")
-        parameters[found[1]] = float(found[2])
+        try:
+            parameters[found[1]] = float(found[2])
+        except (TypeError, ValueError):
+            raise RecordError(f"{path}: unreadable line {line!r}") from None
     missing = [name for name in model.PARAMETERS if name not in parameters]
     if missing:
         raise RecordError(f"{path}: no value for {', '.join(missing)}")

@@ -118,8 +118,9 @@ continuous in time, so it compiles in OpenVAF (`make model`) and loads in
 ngspice with `osdi`. The model bench (`measure/model.py`) fits its parameters
 at each corner from block runs on the extracted transistors and compares it
 with them under the HBM pulse. Its peak rail is 1.2 % to 2.1 % above the
-transistors' at 1.33 A. Records too long for CI run on the model
-(`make records-hbm`, `make records-wake`); the datasheet holds their tables.
+extracted transistors' at 1.33 A. Records too long for CI run on the model
+(`make records-hbm`, `make records-wake`), and the datasheet holds their
+tables.
 
 ## Use
 
