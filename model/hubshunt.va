@@ -5,9 +5,9 @@
 `include "constants.vams"
 
 // Continuous in time throughout: OpenVAF compiles cross, timer, transition,
-// idtmod and absdelay but simulates them wrongly. The internal states clk,
-// latch, hold and gate are node voltages on a 1 pF capacitance, and latch
-// runs from 0 (reset) to 1 (set).
+// idtmod and absdelay but simulates them wrongly. The internal states (clk,
+// latch, hold, the driver stages and gate) are node voltages on a 1 pF
+// capacitance, and latch runs from 0 (reset) to 1 (set).
 
 module hubshunt_model(vdd, vss);
     inout vdd, vss;
