@@ -35,18 +35,19 @@ charged, trig falls and a pull-up mirrored from the reference charges the
 latch's hold node until the latch resets.
 
 A 10 ns wake never reaches the set level, so the clamp draws only its own
-charging current and releases within 0.35 us. On a slow ramp clk follows the
+charging current and releases within 0.36 us. On a slow ramp clk follows the
 rail and the latch powers up reset.
 
 2. Pins
 =======
 
-The clamp has two pins, both on met4 buses at the cell's edges.
+The clamp has two pins, each a bus at one edge of the cell, labelled on met3
+beside the array and on met4 to the top.
 
 =====  ======  ===========================================================
 Pin    Type    Function
 =====  ======  ===========================================================
-VDD    supply  Protected rail, 1.8 V nominal (left bus, met3 and met4)
+VDD    supply  Protected rail, 1.8 V nominal (left bus)
 VSS    ground  Domain ground and array source and body (right bus)
 =====  ======  ===========================================================
 
@@ -182,18 +183,20 @@ two driver stages and the gate. With V the rail and rise(x) = (1 + tanh(x /
               tau_o dVg/dt = V rise(x2 - V/2) - Vg
               tau_o = (driver_delay - driver_start) / ln 1.8
               tau_s = (driver_delay / ln 2 - tau_o) / 2
-    array     veff = 2 n vt ln(1 + exp((Vg - array_vth + array_eta V) / (2 n vt)))
-              I = array_k veff^alpha / (1 + array_theta veff) tanh(V / (array_knee veff + 0.05 V))
-                  (1 + array_lambda V + array_impact exp(-array_field / V))
-                  + rail_capacitance dV/dt
+    array     veff  = 2 n vt ln(1 + exp((Vg - array_vth + array_eta V) / (2 n vt)))
+              on(Vg) = array_k veff^alpha / (1 + array_theta veff) tanh(V / (array_knee veff + 0.05 V))
+                       (1 + array_lambda V + array_impact exp(-array_field / V))
+              I     = on(Vg) - on(0) + off_current (V / 1.8 V)^off_power + rail_capacitance dV/dt
 
 The detector's clk is charged by the reference current into its capacitance,
-clk_slew being their ratio, and takes clk_couple of every rail edge through
-the PMOS resistor's capacitance. The latch is a continuous bistable state that
-trig sets and hold resets. Each driver inverter switches at half the rail and
+clk_slew being their ratio, and takes clk_couple of every rail edge through its
+capacitance to the rail. The latch is a continuous bistable state that trig
+sets and hold resets. Each driver inverter switches at half the rail and
 then slews as a first-order lag. The dead-rail term resets the latch below
 0.2 V, as the transistor latch powers up reset, and keeps the start point a
-single solution.
+single solution. The array's on-state term is fitted from 10 mA up and does not
+reach the off state, so its value at a grounded gate is taken off and the off
+current of the whole clamp, fitted at a grounded gate, put in.
 
 7.2 Fit
 -------
@@ -207,8 +210,9 @@ and shares no results with other benches. The block runs are these:
 ==========  ================================================  ===============================
 Run         Stimulus                                          Parameters
 ==========  ================================================  ===============================
-array       gate forced from 0.6 V to 5 V, ONB held at the     array_* (points of 10 mA or more,
-            rail, rail swept 0 V to 5 V                        gate at most 3 V and the rail)
+array       gate forced from 0 V to 5 V, ONB held at the       array_* (points of 10 mA or more,
+            rail, rail swept 0 V to 5 V                        gate at most 3 V and the rail),
+                                                               off_* (grounded gate)
 edges       ONB stepped low at fixed rails of 2.5, 3.5 and     driver_start, driver_delay
             4.5 V                                              (10 % and 50 % of the gate)
 edges       rail ramped at 0.5 V/ns and 2 V/ns, nothing        set_level, set_time (rail at
@@ -250,9 +254,10 @@ The second table gives a 10 ns wake followed by a second one after 1 us to
 On the model no wake sets the latch at any gap, corner or supply, because the
 fitted set level (2.71 V to 2.96 V) lies above the highest supply. The model's
 current after a wake is the charging current of its 3.4 pF rail capacitance,
-so it falls below 10 uA within 21 ns. The transistors release in 0.15 us to
-0.35 us, because their reference and detector draw tens of microamperes while
-they start, which the model leaves out.
+so it falls below 10 uA within 21 ns. The transistors release later, in
+0.015 us to 0.355 us over the wake rows, while they draw tens of microamperes
+for the first few hundred nanoseconds (section 5), a start-up current that the
+model leaves out.
 
 8. Verification
 ===============
@@ -307,9 +312,13 @@ flow.
   failures*, section 7.6). The supply's path through the 2 ohm header then
   holds the rail at 4.1 V. The model does not fire either, and peaks at
   4.42 V at tt (a scratch testbench on the model bench's tt card).
-- The model's hold node starts from 0 V. In the transistors an HBM rail that
-  falls back pulls hold below VSS first, so the transistor clamp stays on
-  longer after an ESD event than the model.
+- The model's hold node starts from 0 V. In the transistors a rail that falls
+  back from 4 V pulled hold to -0.37 V first (the model bench's hold run before
+  it was changed), so where the rail is held up after an event the model's
+  on-time is expected to be shorter than the transistors'. Under the unpowered
+  HBM pulse the rail itself falls below 0.2 V about 2 us after the pulse on
+  both the transistors and the model (tt, both run to 80 us in scratch copies
+  of the hbm decks), so the pulse and not the hold timer ends the event there.
 - The model has no reference start-up, so its pull-up and detector currents
   are present from the first instant, and its driver delay is the mean over
   rails of 2.5 V to 4.5 V.

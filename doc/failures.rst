@@ -406,8 +406,9 @@ The hold slope was first measured after a rail pulse to 4 V had set the latch.
 As the rail fell back, xphold pulled hold to -0.37 V, and the window then read
 its slow recovery (0.016 V/us at tt) rather than the pull-up (0.22 V/us). The
 slope is now taken after a trig pulse with the rail steady. The dip itself is
-not modelled, so the model's on-time after an HBM event is shorter than the
-transistors' (*hubshunt datasheet*, section 9).
+not modelled, so where the rail is held up after an event the model's on-time
+is expected to be shorter than the transistors' (*hubshunt datasheet*,
+section 9).
 
 8.5 Off current extrapolated from the on state
 ----------------------------------------------

@@ -199,10 +199,12 @@ One extracted run of each bench, eight at a time, took 13 s (hbm, hbm_margin),
 and 99 s (rewake_long at ss_cold, 1.98 V, alone). Each bench's time limit is
 set well above these. The RC-extracted HBM runs of the analog configuration
 take about 10 minutes each. ``.ci/run`` in a clean clone with an empty HOME took
-19 minutes on eight cores, of which the models configuration took 6 minutes
-and the analog configuration 13 minutes, and both verdicts were as in section 1.
-The model bench, added since, takes 4 minutes a corner with its five block and
-HBM runs in series, and the five corners ran side by side in 4 minutes.
+1418 s (24 minutes) on eight cores, of which the models configuration, with the
+model bench and three planted faults, took about 10 minutes and the analog
+configuration about 13 minutes.
+Both verdicts were SIGNOFF PASS. The model bench takes 4 minutes a corner with
+its five block and HBM runs in series, and the five corners ran side by side
+in 4 minutes.
 
 10. Model bench
 ===============
@@ -260,7 +262,7 @@ The error grows with the pulse because the rail edge at the set passes the
 ``make records-hbm`` and ``make records-wake`` refitted the model at tt, ss_hot
 and ff_cold, and at tt, ss_cold and ff_hot, with a fresh model bench each, and
 wrote the tables of *hubshunt datasheet*, section 7.3. Every run finished. The
-HBM peak rail on the model rises from 3.36 V at 0.5 kV to 3.89 V at 2 kV at tt,
+HBM peak rail on the model rises from 3.37 V at 0.5 kV to 3.89 V at 2 kV at tt,
 and is 4.11 V at 2 kV at ss_hot. No wake set the model's latch at any gap from
 1 us to 10 ms, and its current fell below 10 uA within 21 ns of the second
 edge.

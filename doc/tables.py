@@ -24,6 +24,8 @@ MODEL_FIGURES = (
     ("array_theta_per_v",   "array_theta",      "1/V"),
     ("array_impact",        "array_impact",     ""),
     ("array_field_v",       "array_field",      "V"),
+    ("off_current_na",      "off_current",      "nA"),
+    ("off_power",           "off_power",        ""),
     ("rail_capacitance_pf", "rail_capacitance", "pF"),
     ("clk_couple",          "clk_couple",       ""),
     ("clk_slew_v_per_us",   "clk_slew",         "V/us"),
