@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import model
 from records import read_card
+from wake import read_record
 
 CONFIG  = "signoff/hubshunt.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -145,16 +146,15 @@ def rerun(run, vectors, end):
 
 
 def table(path, columns, end):
-    with open(fresh(path)) as handle:
-        header = handle.readline().split()
-    missing = [column for column in columns if column not in header]
-    if header[:1] != ["time"] or missing:
-        raise CurveError(f"{path} lacks time or {', '.join(missing)}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(header) or data[-1, 0] < end * (1 - 1e-9):
-        raise CurveError(f"{path} has {data.shape[0]} rows ending at {data[-1, 0]:.4g} s, "
+    try:
+        data = read_record(fresh(path), columns)
+    except ValueError as error:
+        raise CurveError(str(error)) from None
+    time = data["time"]
+    if len(time) < 10 or time[-1] < end * (1 - 1e-9):
+        raise CurveError(f"{path} has {len(time)} rows ending at {time[-1]:.4g} s, "
                          f"short of {end:.4g} s")
-    return dict(zip(header, data.T))
+    return data
 
 
 def note(bench, runs, supply=None):
