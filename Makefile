@@ -53,14 +53,17 @@ MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png rails
 
-# Magic exits 0 even when the script fails, so the old GDS goes first and a
-# new one must exist afterwards.
+# Magic exits 0 even when the script fails, so the old GDS and LEF go first
+# and new ones must exist afterwards.
 layout:
 	@mkdir -p $(LAYOUT_DIR)
-	@rm -f $(LAYOUT_DIR)/hubshunt.gds
+	@rm -f $(LAYOUT_DIR)/hubshunt.gds $(LAYOUT_DIR)/hubshunt.lef
 	@HUBSHUNT_LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		layout/hubshunt.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
 	@test -s $(LAYOUT_DIR)/hubshunt.gds || { tail -n 3 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@HUBSHUNT_LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		layout/lef.tcl < /dev/null > $(LAYOUT_DIR)/lef.log 2>&1
+	@test -s $(LAYOUT_DIR)/hubshunt.lef || { tail -n 3 $(LAYOUT_DIR)/lef.log; exit 1; }
 
 # Layout picture for the documents, committed
 layout-png: layout
@@ -106,3 +109,15 @@ curves: layout model
 
 tables:
 	$(PYTHON) doc/tables.py --run build/signoff/hubshunt --name "$(RUN)"
+
+#------------------------------------------------------------------------------
+# Model cards
+#------------------------------------------------------------------------------
+# cards reads the same release run as tables.
+RUN_DIR   ?= build/signoff/hubshunt
+CARDS_DIR ?= model/cards
+
+.PHONY: cards
+
+cards:
+	$(PYTHON) model/cards.py --run $(RUN_DIR) --name "$(RUN)" --out $(CARDS_DIR)

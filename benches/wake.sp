@@ -13,14 +13,15 @@ xdut vdd_ip 0 hubshunt
 
 .control
 set num_threads=1
-save i(vammeter) v(xdut.nbias) v(xdut.pbias) v(xdut.onb) v(rail)
+save i(vammeter) v(xdut.nbias) v(xdut.pbias) v(xdut.onb) v(xdut.gate) v(rail)
 tran 1n 60u 0 100n
 let iclamp = i(vammeter)
 let nbias = v(xdut.nbias)
 let pbias = v(xdut.pbias)
 let onb = v(xdut.onb)
+let gate = v(xdut.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat iclamp nbias pbias onb rail
+wrdata wake.dat iclamp nbias pbias onb gate rail
 .endc
 .end

@@ -82,13 +82,15 @@ def execute(command, folder, log, env=None):
                               stderr=subprocess.STDOUT).returncode
 
 
-def simulate(bench, corner, vdd=None):
-    name = f"{bench}_{corner}" + (f"_{vdd}" if vdd else "")
+def simulate(bench, corner, vdd=None, at=()):
+    name = f"{bench}_{corner}" + (f"_{vdd}" if vdd else "") + "".join(f"_{value}" for value in at)
     out, log = OUT / name, OUT / f"{name}.log"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", str(out), "-j", "1"]
     if vdd:
         command += ["--at", f"vdd={vdd}"]
+    for value in at:
+        command += ["--at", value]
     if execute(command, ROOT, log):
         tail = fresh(log).read_text(errors="replace").strip().splitlines()[-3:]
         raise CurveError(f"{' '.join(command)} failed: " + " | ".join(tail))
@@ -249,6 +251,39 @@ def plot_wake():
 
 
 #------------------------------------------------------------------------------
+# HBM pulse into a powered domain
+#------------------------------------------------------------------------------
+def plot_powered():
+    pulse, end = 20e-6, 52e-6
+    runs = [simulate("powered_hbm", corner, "1.98", ("ipeak=2.67",)) for corner in ("tt", "ss_cold")]
+    with ThreadPoolExecutor(len(runs)) as pool:
+        tables = list(pool.map(lambda run: rerun(run, [RAIL, "iclamp"], end), runs))
+
+    # Current on a log axis, so the hold and the release show beside the peak
+    figure, (rail, current) = canvas(1, 2)
+    for run, data, color in zip(runs, tables, ("tab:blue", "tab:red")):
+        after = (data["time"] - pulse) * 1e6
+        peak = run.figure("peak_rail_v")
+        rail.plot(after * 1e3, data[RAIL], color=color, label=f"{run.corner}, peak {peak:.2f} V")
+        current.plot(after, np.abs(data["iclamp"]), color=color, label=run.corner)
+    rail.axhline(LIMIT_V, color="black", linestyle=":", label="5.0 V limit")
+    rail.set_xlim(-20, 500)
+    rail.set_ylim(0, 8)
+    rail.set_xlabel("Time after the pulse start (ns)")
+    rail.set_ylabel("Rail (V)")
+    rail.legend(loc="upper right")
+    current.axhline(10e-6, color="black", linestyle=":", label="10 uA")
+    current.set_yscale("log", nonpositive="mask")
+    current.set_xlim(-1, end * 1e6 - pulse * 1e6)
+    current.set_ylim(1e-8, 10)
+    current.set_xlabel("Time after the pulse start (us)")
+    current.set_ylabel("Clamp current (A)")
+    current.legend(loc="upper right")
+    title = "2.67 A HBM pulse into the domain powered at 1.98 V through 2 ohm and 500 pF"
+    save(figure, "powered", title, note("powered_hbm", runs))
+
+
+#------------------------------------------------------------------------------
 # Power-up ramp and supply ripple
 #------------------------------------------------------------------------------
 def plot_rail_and_gate(bench, corner, vdd, start, end, title):
@@ -345,7 +380,7 @@ def plot_model():
 #------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
-PLOTS = {"hbm": plot_hbm, "wake": plot_wake, "ramp": plot_ramp, "ripple": plot_ripple,
+PLOTS = {"hbm": plot_hbm, "powered": plot_powered, "wake": plot_wake, "ramp": plot_ramp, "ripple": plot_ripple,
          "model": plot_model}
 
 

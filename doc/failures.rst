@@ -420,3 +420,69 @@ below 10 uA at ff_hot, 1.62 V, and its release read as none. The model now takes
 the on-state current's value at a grounded gate off and adds an off current of
 its own, a power of the rail fitted to the grounded-gate sweep (508 nA at 1.8 V
 at ff_hot, 149 nA at tt).
+
+
+9. Second generation on the schematic
+=====================================
+
+The notes below come from the second-generation detector, set stack and hold
+while they were brought up on the schematic, before the control strip is
+redrawn. Unless a note says otherwise, the figures are from ``signoff sim`` on
+a copy of ``signoff/hubshunt.toml`` without the layout key, or from a scratch
+deck that runs the level detector alone with trig on the rail, clk at VSS, a
+1 V/us ramp to 4 V (the static onset) and a 1 V/ns ramp to 7 V (the dynamic
+level), at ff_hot, ff_cold, tt, ss_hot and ss_cold.
+
+9.1 Bias diode lifted clk on a powered edge
+-------------------------------------------
+
+With the clk-gated trigger, a 2.67 A edge into the powered rail did not raise
+trig. The diode xpdiode charged rbias through its own gate capacitance, xpres
+mirrored that charging current (about 34 uA), and clk followed the rail within
+0.5 V. A PMOS capacitor from the rail to rbias (w = 8, l = 1) now moves rbias
+with the edge, so xpres carries only its bias current.
+
+9.2 Long NMOS bins above a 2 V rail
+-----------------------------------
+
+A level detector built from long NMOS with their gates at the rail drove its
+drain 7 V to 12 V above a 2 V rail in ngspice. The bins W = 0.5 L = 20,
+W = 0.5 and 1 L = 8, W = 1 L = 4 and W = 0.5 L = 10 all do it, while W = 0.42
+L = 4 behaves. pfet_01v8 at W = 0.5 and 1, L = 20 failed its operating point
+at ss. The detector now uses short devices only.
+
+9.3 Ungated diode chain drew standby current
+--------------------------------------------
+
+A chain of three NMOS diodes from the rail drew 1 uA to 2 uA at 1.98 V,
+ff_hot, against the 250 nA standby limit. Gating the chain by trig serialised
+the delays, and the latch set at a 3.8 V to 4.4 V rail. The chain is now
+switched by a PMOS whose gate is clk, so it runs only while the rail stands
+above clk.
+
+9.4 Long diode chain too slow on the HBM edge
+---------------------------------------------
+
+A chain of L = 8 diodes had a static onset of 2.53 V to 2.96 V, but on the
+1 V/ns edge the level rose only at 4.9 V to 5.5 V, and the full clamp peaked
+at 6.36 V at tt under the 1.33 A pulse. At L = 0.5 the level rose at 3.5 V to
+3.85 V. The gap between the two comes from the gate load of the mirror node
+and the swing of the comparator node, and shorter devices shrink it.
+
+9.5 Level detector fooled on a wake edge
+----------------------------------------
+
+Without the PMOS capacitor from the rail to the comparator node, the level
+rose at a 1 V to 1.5 V rail on fast edges, because the long pull-up cannot
+hold that node while the rail is low. A pull-up of L = 2 failed the same way at
+ff_hot. Capacitors to VSS slowed the dynamic level instead.
+
+9.6 Spread of the level over corners
+------------------------------------
+
+The level is a stack of device thresholds against a weak pull-up, so it spreads
+by a ratio of about 1.2 to 1.3 from ff_hot to ss_cold. With short devices
+(L = 0.15) it lies at 2.38 V to 2.99 V static and 2.72 V to 3.28 V dynamic. The
+static onset must stay above 2.35 V at ff_hot with mismatch, so the dynamic
+level at ss_cold stays above the 2.8 V goal. A strong-inversion variant had a
+spread of only 1.06 but a dynamic level of 4.1 V to 4.3 V.

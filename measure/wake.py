@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# wake.py   release, bias settle and latch decision of the wake testbench
+# wake.py   release, settle, latch and gate figures of wrdata records
 #------------------------------------------------------------------------------
 
 import argparse
@@ -14,6 +14,11 @@ import numpy as np
 
 COLUMNS           = ("time", "iclamp", "nbias", "pbias", "onb", "rail")
 BIAS_COLUMNS      = ("nbias", "pbias")
+WAKE_FIGURES      = ("release_us", "bias_settle_us", "onb_undecided_ns")
+FIGURE_COLUMNS    = {"release_us":       ("iclamp",),
+                     "bias_settle_us":   BIAS_COLUMNS,
+                     "onb_undecided_ns": ("onb", "rail"),
+                     "gate_peak_v":      ("gate",)}
 RELEASE_THRESHOLD = 10e-6
 SETTLE_TOLERANCE  = 10e-3
 BAND              = (0.2, 0.8)
@@ -125,6 +130,13 @@ def settle_us(time, voltage, tolerance=SETTLE_TOLERANCE, start=0.0, end=None):
     return (falling_crossing(time, deviation, tolerance, last) - start) * 1e6
 
 
+def peak(time, values, start=0.0, end=None):
+    """Return the highest value of the linearly interpolated signal from start to end."""
+    _, inside = window(time, values, start, end)
+    edges = np.interp([start, time[-1] if end is None else end], time, values)
+    return float(max(inside.max(), edges.max()))
+
+
 def positive_span(first, second):
     """Return the fractions of each interval in which a linear segment from first to second is positive."""
     crossing = np.divide(first, first - second, out=np.zeros_like(first), where=first != second)
@@ -166,17 +178,34 @@ def fail(message):
     return 1
 
 
+def figure_list(text):
+    names = [name.strip() for name in text.split(",")]
+    unknown = [name for name in names if name not in WAKE_FIGURES]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"{', '.join(unknown)!r} is not one of {', '.join(WAKE_FIGURES)}")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wake.py",
-                                     description="Print the release, bias settle and latch decision figures of a wake record.")
+                                     description="Print the release, bias settle, latch decision "
+                                                 "and gate peak figures of a wrdata record.")
     parser.add_argument("file", nargs="?",
                         help=f"wrdata record (default $SIGNOFF_DIR/{DEFAULT_NAME})")
     parser.add_argument("--start", type=seconds, default=0.0, help="window start in seconds (default 0)")
     parser.add_argument("--end", type=seconds, default=None, help="window end in seconds (default last sample)")
+    parser.add_argument("--only", type=figure_list, default=None,
+                        help="print only these figures, with commas between them")
+    parser.add_argument("--gate-start", type=seconds, default=None,
+                        help="also print gate_peak_v, the gate peak from this time to the window end")
     parser.add_argument("--suffix", default="", help="text appended to every figure name")
     args = parser.parse_args(argv)
     if not re.fullmatch(r"\w*", args.suffix):
         parser.error(f"suffix {args.suffix!r} may hold only letters, digits and underscores")
+    wanted = list(args.only or WAKE_FIGURES)
+    if args.gate_start is not None:
+        wanted.append("gate_peak_v")
+    columns = ("time",) + tuple(column for name in wanted for column in FIGURE_COLUMNS[name])
 
     path = args.file
     if path is None:
@@ -187,22 +216,28 @@ def main(argv=None):
 
     # all figures before output
     try:
-        record = read_record(path)
-        release = release_us(record["time"], record["iclamp"], start=args.start, end=args.end)
-        settle = max(settle_us(record["time"], record[name], start=args.start, end=args.end)
-                     for name in BIAS_COLUMNS)
-        undecided = undecided_ns(record["time"], record["onb"], record["rail"],
-                                 start=args.start, end=args.end)
+        record = read_record(path, columns)
+        time = record["time"]
+        values = {}
+        if "release_us" in wanted:
+            values["release_us"] = release_us(time, record["iclamp"], start=args.start, end=args.end)
+        if "bias_settle_us" in wanted:
+            values["bias_settle_us"] = max(settle_us(time, record[name], start=args.start, end=args.end)
+                                           for name in BIAS_COLUMNS)
+        if "onb_undecided_ns" in wanted:
+            values["onb_undecided_ns"] = undecided_ns(time, record["onb"], record["rail"],
+                                                      start=args.start, end=args.end)
+        if "gate_peak_v" in wanted:
+            values["gate_peak_v"] = peak(time, record["gate"], start=args.gate_start, end=args.end)
     except OSError as error:
         return fail(f"cannot read {path}: {error.strerror or error}")
     except ValueError as error:
         return fail(str(error))
 
-    if release is not None:
-        print(f"release_us{args.suffix} = {release:.3f}")
-    print(f"bias_settle_us{args.suffix} = {settle:.3f}")
-    print(f"onb_undecided_ns{args.suffix} = {undecided:.3f}")
-    if release is None:
+    for name in FIGURE_COLUMNS:
+        if values.get(name) is not None:
+            print(f"{name}{args.suffix} = {values[name]:.3f}")
+    if "release_us" in values and values["release_us"] is None:
         print(f"wake.py: |iclamp| is still at or above {RELEASE_THRESHOLD * 1e6:g} uA at the end "
               "of the window, no release figure", file=sys.stderr)
     return 0

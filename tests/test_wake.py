@@ -16,10 +16,13 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import wake
 
-SCRIPT    = ROOT / "measure" / "wake.py"
-THRESHOLD = 10e-6
-PEAK      = 1e-3
-STEP      = 10e-9
+SCRIPT      = ROOT / "measure" / "wake.py"
+THRESHOLD   = 10e-6
+PEAK        = 1e-3
+STEP        = 10e-9
+PULSE_START = 20e-6
+POWERED     = ("--only", "release_us", "--start", PULSE_START)
+GATE        = ("--gate-start", 30e-9)
 
 
 def pulse(time, rise, knee, below):
@@ -73,6 +76,21 @@ def record(tmp_path):
     return tmp_path / "wake.dat", columns
 
 
+@pytest.fixture
+def powered(tmp_path):
+    # wake current first, then a pulse at 20 us that falls below 10 uA at 26 us
+    time = np.arange(0.0, 52e-6 + STEP / 2, STEP)
+    current = pulse(time, 0.0, 0.1e-6, 0.4e-6) + pulse(time, PULSE_START, 23e-6, 26e-6)
+    return tmp_path / "wake.dat", {"time": time, "iclamp": current}
+
+
+def gate_wave(time):
+    # 0.9 V of edge coupling that ends before 30 ns, then a 0.12 V bump at 2 us
+    coupled = np.interp(time, [0.0, 20e-9, 28e-9], [0.0, 0.9, 0.0])
+    bump = np.interp(time, [1.9e-6, 2e-6, 2.1e-6], [0.0, 0.12, 0.0])
+    return coupled + bump
+
+
 # Release ---------------------------------------------------------------------
 
 def test_release_after_single_pulse():
@@ -104,6 +122,29 @@ def test_release_window_measures_from_start():
     assert wake.release_us(time, current) == pytest.approx(103.0, abs=0.05)
     assert wake.release_us(time, current, start=100e-6) == pytest.approx(3.0, abs=0.05)
     assert wake.release_us(time, current, end=102.5e-6) is None
+
+
+def test_release_from_pulse_start(powered):
+    _, columns = powered
+    time, current = columns["time"], columns["iclamp"]
+    assert wake.release_us(time, current) == pytest.approx(26.0, abs=0.05)
+    assert wake.release_us(time, current, start=PULSE_START) == pytest.approx(6.0, abs=0.05)
+
+
+# Gate peak -------------------------------------------------------------------
+
+def test_gate_peak_skips_the_wake_edge():
+    time = np.arange(0.0, 10e-6, STEP)
+    assert wake.peak(time, gate_wave(time)) == pytest.approx(0.9, abs=1e-9)
+    assert wake.peak(time, gate_wave(time), start=30e-9) == pytest.approx(0.12, abs=1e-9)
+
+
+def test_gate_peak_interpolates_at_the_window_edges():
+    # a fall from 1 V to 0 over 100 ns, sampled every 10 ns
+    time = np.arange(0.0, 100e-9 + STEP / 2, STEP)
+    falling = np.interp(time, [0.0, 100e-9], [1.0, 0.0])
+    assert wake.peak(time, falling, start=25e-9) == pytest.approx(0.75, abs=1e-9)
+    assert wake.peak(time, 1.0 - falling, start=25e-9, end=65e-9) == pytest.approx(0.65, abs=1e-9)
 
 
 # Settle ----------------------------------------------------------------------
@@ -197,6 +238,57 @@ def test_cli_without_release(record):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
+def test_cli_gate_peak(record):
+    path, columns = record
+    columns["gate"] = gate_wave(columns["time"])
+    write_record(path, columns)
+    result = run_script(path, *GATE)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["release_us", "bias_settle_us", "onb_undecided_ns", "gate_peak_v"]
+    assert values["gate_peak_v"] == pytest.approx(0.12, abs=0.001)
+
+
+def test_cli_gate_peak_needs_the_gate_column(record):
+    path, columns = record
+    write_record(path, columns)
+    result = run_script(path, *GATE)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "gate" in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_cli_release_from_pulse_start(powered):
+    path, columns = powered
+    write_record(path, columns)
+    result = run_script(path, *POWERED)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = figures(result.stdout)
+    assert list(values) == ["release_us"]
+    assert values["release_us"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_cli_powered_without_release(powered):
+    path, columns = powered
+    columns["iclamp"] = np.where(columns["time"] < PULSE_START, 0.0, 20e-6)
+    write_record(path, columns)
+    result = run_script(path, *POWERED)
+    assert result.returncode == 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_cli_rejects_an_unknown_figure(record):
+    path, columns = record
+    write_record(path, columns)
+    for name in ("gate_peak_v", "release", ""):
+        result = run_script(path, "--only", name)
+        assert result.returncode != 0
+        assert result.stdout == ""
+
+
 def break_missing_file(path, columns):
     return path.parent / "absent.dat"
 
@@ -226,12 +318,16 @@ def break_garbled_onb(path, columns):
     return path
 
 
-def break_garbled_number(path, columns):
+def garble_number(path, columns, row):
     write_record(path, columns)
     lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e-", "e-x", 1)
+    lines[row] = lines[row].replace("e-", "e-x", 1)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def break_garbled_number(path, columns):
+    return garble_number(path, columns, 40)
 
 
 def break_single_row(path, columns):
@@ -261,6 +357,59 @@ def break_infinite_rail(path, columns):
 def test_cli_rejects_bad_record(record, damage):
     path, columns = record
     result = run_script(damage(path, columns))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def break_powered_header(path, columns):
+    return write_record(path, columns, header=" time clamp")
+
+
+def break_powered_number(path, columns):
+    return garble_number(path, columns, 2100)
+
+
+def break_powered_cells(path, columns):
+    write_record(path, columns)
+    lines = path.read_text().splitlines()
+    lines[2200] = lines[2200].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def break_powered_nan(path, columns):
+    columns["iclamp"][2300] = math.nan
+    return write_record(path, columns)
+
+
+def break_powered_empty(path, columns):
+    path.write_text("")
+    return path
+
+
+@pytest.mark.parametrize("damage", [
+    break_powered_header, break_powered_number, break_powered_cells, break_powered_nan,
+    break_powered_empty, break_time_order, break_single_row, break_missing_file,
+])
+def test_cli_rejects_bad_powered_record(powered, damage):
+    path, columns = powered
+    result = run_script(damage(path, columns), *POWERED)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_cli_rejects_garbled_gate(record):
+    path, columns = record
+    columns["gate"] = gate_wave(columns["time"])
+    write_record(path, columns)
+    lines = path.read_text().splitlines()
+    cells = lines[25].split()
+    cells[list(columns).index("gate")] = "0.1.2"
+    lines[25] = " " + " ".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_script(path, *GATE)
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
