@@ -82,7 +82,16 @@ def execute(command, folder, log, env=None):
                               stderr=subprocess.STDOUT).returncode
 
 
-def simulate(bench, corner, vdd=None, at=()):
+# A plot of a case that misses its rows is still drawn, but only when the
+# failed run printed its figures and nothing but met and missed rows.
+def only_missed_rows(log, bench):
+    lines = fresh(log).read_text(errors="replace").strip().splitlines()
+    if len(lines) < 3 or not lines[0].startswith(f"{bench} ") or not lines[-1].startswith("Not a sign-off."):
+        return False
+    return all(re.match(r"row \w+, (met|missed): ", line) for line in lines[1:-1])
+
+
+def simulate(bench, corner, vdd=None, at=(), missed_only=False):
     name = f"{bench}_{corner}" + (f"_{vdd}" if vdd else "") + "".join(f"_{value}" for value in at)
     out, log = OUT / name, OUT / f"{name}.log"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
@@ -91,7 +100,7 @@ def simulate(bench, corner, vdd=None, at=()):
         command += ["--at", f"vdd={vdd}"]
     for value in at:
         command += ["--at", value]
-    if execute(command, ROOT, log):
+    if execute(command, ROOT, log) and not (missed_only and only_missed_rows(log, bench)):
         tail = fresh(log).read_text(errors="replace").strip().splitlines()[-3:]
         raise CurveError(f"{' '.join(command)} failed: " + " | ".join(tail))
 
@@ -255,7 +264,8 @@ def plot_wake():
 #------------------------------------------------------------------------------
 def plot_powered():
     pulse, end = 20e-6, 52e-6
-    runs = [simulate("powered_hbm", corner, "1.98", ("ipeak=2.67",)) for corner in ("tt", "ss_cold")]
+    runs = [simulate("powered_hbm", corner, "1.98", ("ipeak=2.67",), missed_only=True)
+            for corner in ("tt", "ss_cold")]
     with ThreadPoolExecutor(len(runs)) as pool:
         tables = list(pool.map(lambda run: rerun(run, [RAIL, "iclamp"], end), runs))
 

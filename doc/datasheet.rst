@@ -112,6 +112,13 @@ on the extracted netlist.
    at a rail of about 3.2 V. At the current's peak (10 ns) the array holds the
    rail near 1.7 V.
 
+.. figure:: curve_powered.png
+
+   Rail and clamp current under a 2.67 A pulse into the domain powered at
+   1.98 V through its 2 ohm header, at tt and ss_cold. The drawn clamp does not
+   fire (2 mA at most), and the header and the decoupling hold the rail at
+   7.2 V, above the 5.0 V limit of the project's powered row.
+
 .. figure:: curve_wake.png
 
    Clamp current after a 10 ns wake to 1.62 V and 1.98 V at tt. The current
@@ -273,6 +280,14 @@ the HBM peak rail with RC extraction at tt, ss_hot and ff_cold. The crossings
 the kit's capacitance corners, which leave Magic's wiring unchanged) were run
 once outside CI and missed no row (*hubshunt recorded runs*, section 7).
 
+The powered_hbm bench applies the HBM pulse to the domain powered through its
+2 ohm header and 500 pF, 20 us after a 10 ns wake, and its rows hold the peak
+rail, the clamp's peak current and the release at every corner and both
+supplies. The wake bench adds a static onset row at 2.35 V, and the HBM bench
+margin rows on the set rail and the peak rail. The rows that the drawn clamp
+misses are listed in ``signoff/pending``, and the figures of every new row are
+in *hubshunt recorded runs*, section 15.
+
 Three planted faults, each a patch applied by sign-off to a copy of the
 project, must each fail the row given below.
 
@@ -310,7 +325,10 @@ flow.
 - The clamp does not fire on an HBM pulse into a rail that is already powered,
   which lies outside the specification's unpowered rows (*hubshunt design
   failures*, section 7.6). The supply's path through the 2 ohm header then
-  holds the rail at 4.1 V. The model does not fire either, and peaks at
+  holds the rail at 4.24 V to 4.60 V under 1.33 A, and a 2.67 A pulse into the
+  domain at 1.98 V reaches 7.22 V (powered_hbm, *hubshunt recorded runs*,
+  section 15). The project's rows for these cases stand missed in
+  ``signoff/pending`` until the second-generation detector is drawn. The model does not fire either, and peaks at
   4.42 V at tt (a scratch testbench on the model bench's tt card).
 - The model's hold node starts from 0 V. In the transistors a rail that falls
   back from 4 V pulled hold to -0.37 V first (the model bench's hold run before

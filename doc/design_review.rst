@@ -346,3 +346,112 @@ signoff/hubshunt.toml`` unless another run is named.
      - Minor
      - Not mended. The datasheet gives the model's range.
      - *hubshunt recorded runs*, section 11
+
+6. Review of the second-generation plan
+=======================================
+
+The plan for a second generation (a clamp that fires on a powered rail, with a
+lower set level and a hold that ends at a sagged rail) was read once against
+the drawn clamp's measured figures, looking for faults of every kind. The
+numbers in the failing cases come from the plan, the netlists, the kit's model
+cards and device physics. The covered-by column names the rows and tests that
+hold each fix, and the status as of ``signoff run signoff/hubshunt.toml
+--release`` on the drawn first-generation clamp (*hubshunt recorded runs*,
+section 15). Every row named there that is not met stands in
+``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - One set level cannot do two jobs. With trig on the rail, ONB leaves
+       80 % of the rail at 2.2 V, while on the HBM edge it crosses half the
+       rail at 2.99 V to 3.29 V. A level read on the edge at 2.2 V to 2.6 V
+       puts the static onset near 1.1 V to 1.8 V, so every wake would set the
+       latch, and at 1.98 V the ripple reaches 2.28 V.
+     - Serious
+     - Two rows, the static onset (a 10 ns wake to 2.35 V sets nothing) and
+       the dynamic level (2.8 V or less on the HBM edge), met by a
+       regenerative level detector with hysteresis that gates the set stack.
+       The ONB decision gains 40 samples at ff_hot, 1.98 V.
+     - wake_static_onset, wake_static_onset_mismatch,
+       wake_onb_undecided_mismatch_fast (met); hbm_set_rail (pending, the
+       level detector is not drawn yet)
+   * - 29
+     - A single clk-gated PMOS from the rail switches at one threshold, about
+       0.4 V to 0.5 V at ff_hot against a nanoampere pull-down, below the
+       0.6 V ripple step, so every rising ripple edge would raise trig.
+     - Serious
+     - Two device thresholds in series (an NMOS diode from the rail, then the
+       clk-gated PMOS), at least 0.85 V at ff_hot and at most 2 V at ss_cold,
+       backed by the static onset above 2.28 V.
+     - ripple_gate_peak (met); powered_hbm_4kv_peak_rail and
+       powered_hbm_clamp_current (pending, the edge threshold is not drawn
+       yet)
+   * - 30
+     - After a powered release the rail steps from its 0.8 V sag back to
+       1.98 V in about 1 ns while clk stays at the sag, so trig rises. With
+       the reference stalled nothing lifts clk, and a set stack near its
+       level draws about 0.1 mA and half sets the latch, or the clamp fires
+       again every hold.
+     - Serious
+     - The set stack draws nothing below the level detector's onset, the
+       latch's reset pulls clk to the rail, and the start-up kick re-arms
+       when PBIAS sits near the rail.
+     - powered_hbm_release at every corner and both supplies. It is met today
+       only because the drawn clamp never fires on a powered rail.
+   * - 31
+     - A 2 us to 15 us hold from a reference-free pull-up cannot be met,
+       because leakage spreads by 6e4 and a fixed subthreshold bias by 1e3 or
+       more over the corners, and a microampere pull-up would need about
+       100 pF for 10 us.
+     - Serious
+     - The hold stays fed from the reference, which must survive the sag (kick
+       re-armed, headroom at 0.8 V), with a window of 1 us to 10 us at any
+       rail from 0.8 V to 1.98 V.
+     - powered_hbm_release; hbm_margin_clamp_share (met); the reference and
+       hold are not reworked yet (pending)
+   * - 32
+     - The pad's capacitance goal was 4.5 times below the plan's diode sizes
+       (about 2.25 pF at a 0.9 V pad), which added the peak rail to the drop
+       at the full 1.33 A, although the rail peaks at about 5 ns with about
+       0.6 A flowing.
+     - Serious
+     - Diodes sized from a time-aligned stack-up (drop at 0.6 A under 5.0 V
+       minus the peak rail, drop at 1.33 A under 5.0 V minus the rail at
+       10 ns), with the capacitance reported against the 0.5 pF goal.
+     - the pad network's mode rows and capacitance figure, not built yet
+       (pending)
+
+Three minor findings were fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - A 45 us powered run leaves 5 us after the 20 us limit, and the time at
+       which the current last falls below 10 uA is the measure that finding 7
+       rejected.
+     - The release is the start of the final interval below 10 uA lasting to
+       the end of a run at least 30 us past the pulse, with no value if the
+       current ends above 10 uA.
+     - ``measure/wake.py`` and its tests in ``tests/test_wake.py``;
+       powered_hbm runs to 52 us
+   * - The hold window started at 0.9 V, but the sag at ff_hot, 1.98 V is near
+       0.8 V.
+     - The window holds from 0.8 V.
+     - pending with the hold
+   * - The 1.33 A powered row is met by the header alone (4.42 V), so it
+       cannot show that the clamp fires.
+     - powered_hbm prints the clamp's peak current, held to at least 0.5 A at
+       1.33 A.
+     - powered_hbm_clamp_current (pending)

@@ -309,11 +309,46 @@ layout_vdd_finger_vias  rails_vdd_density_m34    59.1 mA/um against 50
 14. Release run
 ===============
 
-``signoff run signoff/hubshunt.toml --release`` passed every locked and
-project row on the extracted netlist and caught the three planted faults. Its
-spec check took 487 s and the whole run 11 minutes on eight cores. Its last
-line was:
+The last ``signoff run signoff/hubshunt.toml --release`` ran after the
+second-generation rows were added (section 15), on the drawn first-generation
+clamp. It passed every locked row, caught the three planted faults and failed
+four of the new project rows, which stand in ``signoff/pending``. A release run
+lets nothing stay open, so its verdict is FAIL where the plain run is OPEN.
+Its spec check took 1176 s and the whole run 21 minutes on eight cores shared
+with other simulations. Its last line was:
 
 .. code-block:: text
 
-    SIGNOFF PASS hubshunt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL hubshunt (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The run before the new rows, on the same drawn clamp, ended
+``SIGNOFF PASS hubshunt: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals``.
+
+15. Second-generation rows on the drawn clamp
+=============================================
+
+The rows of the second generation were run on the drawn first-generation clamp
+in the release run of section 14 (extracted netlist, every corner). The
+powered_hbm bench wakes the domain through the 2 ohm header with its 500 pF,
+applies the pulse at 20 us and runs to 52 us.
+
+=================================  ==========  ====================  =======================
+Row                                Limit       Figure                Worst at
+=================================  ==========  ====================  =======================
+Powered 1.33 A, peak rail          5.0 V max   4.236 V to 4.598 V    ss_cold, 1.98 V (met)
+Powered 1.33 A, clamp current      0.5 A min   0.89 mA to 1.15 mA    ss_cold, 1.98 V (missed)
+Powered 1.33 A, release            20 us max   0.240 us to 0.258 us  ss_cold, 1.62 V (met)
+Powered 2.67 A at 1.98 V, peak     5.0 V max   7.214 V to 7.216 V    ff_cold (missed)
+Static onset, wake to 2.35 V       0.3 V max   0 V                   every corner (met)
+Same, 40 samples at ff_hot         0.3 V max   0 V                   every sample (met)
+ONB undecided, 40 samples ff_hot   20 ns max   1.352 ns              sample 18 (met)
+Set rail, unpowered HBM            2.8 V max   2.993 V to 3.272 V    ss_hot (missed)
+Peak rail margin, unpowered HBM    3.5 V max   3.516 V to 4.025 V    ss_hot (missed)
+=================================  ==========  ====================  =======================
+
+The drawn clamp never fires on a powered rail, so the powered peak at 1.33 A is
+held by the header, and the release row is met only because nothing was set.
+The static onset is met because a wake never sets the drawn latch. The
+second-generation detector that these rows are written for is on the schematic
+only (*hubshunt design failures*, section 9).

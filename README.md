@@ -70,6 +70,15 @@ typ and max of every row.
 | Rail current density, met3 and met4 (own)    | 50 mA/um max | 31.6 mA/um | VDD                 |           |
 | Gate feed spread between units (own)         | 10 % max   | 0.25 %    |                         |           |
 | Gate feed time constant, farthest finger (own) | 0.1 ns max | 0.050 ns |                        |           |
+| Powered 1.33 A, peak rail (own)              | 5.0 V max  | 4.598 V   | ss_cold, 1.98 V         |           |
+| Powered 1.33 A, clamp peak current (own)     | 0.5 A min  | 0.89 mA, missed | ss_cold, 1.98 V   |           |
+| Powered 1.33 A, release (own)                | 20 us max  | 0.258 us  | ss_cold, 1.62 V         |           |
+| Powered 2.67 A at 1.98 V, peak rail (own)    | 5.0 V max  | 7.216 V, missed | ff_cold           |           |
+| Static onset, gate peak after a wake to 2.35 V (own) | 0.3 V max | 0 V | every corner and 40 samples at ff_hot | |
+| ONB undecided, 40 samples at ff_hot, 1.98 V (own) | 20 ns max | 1.352 ns | sample 18          |           |
+| Set rail, unpowered HBM, margin (own)        | 2.8 V max  | 3.272 V, missed | ss_hot            |           |
+| HBM peak rail, margin (own)                  | 3.5 V max  | 4.025 V, missed | ss_hot            |           |
+| Same, RC extraction, margin (own)            | 3.5 V max  | 4.127 V, missed | ss_hot            |           |
 
 At 2.67 A (4 kV), run outside CI with
 `signoff sim signoff/hubshunt.toml hbm_margin --at ipeak=2.67`, the peak rail is
@@ -90,7 +99,10 @@ The nfet_01v8 model is characterised up to 1.95 V. Every HBM figure between
 2 V and 5 V extrapolates it and includes no snapback or breakdown. The clamp
 does not fire on an HBM pulse into a rail that is already powered, a case
 outside the specification's unpowered ESD rows (*hubshunt design failures*,
-section 7.6). Per-corner figures, the crossings and the runs outside CI are in
+section 7.6). The project's powered and margin rows, written for a second
+generation of the detector that is not drawn yet, therefore stand missed in
+`signoff/pending`, and the powered release row is met only because nothing
+fires (*hubshunt recorded runs*, section 15). Per-corner figures, the crossings and the runs outside CI are in
 *hubshunt recorded runs*.
 
 ## Layout
@@ -129,12 +141,15 @@ make hbm     # main job: builds the layout and the model, then the HBM pulse at 
 make test    # short tests of the measurement, fit, stimulus and rails scripts
 ```
 
-`make layout` builds `build/layout/hubshunt.gds` with Magic, `make model`
+`make layout` builds `build/layout/hubshunt.gds` and its LEF abstract
+`build/layout/hubshunt.lef` with Magic, `make model`
 compiles the model with OpenVAF, `make rails` runs the rails bench, `make
 signoff` runs both sign-off configurations, and `make blocks` the block
 testbenches at their corners. `make curves` remakes the datasheet's plots from
 fresh `signoff sim` runs (it needs matplotlib), and `make tables` its tables
-from the last release run. `.ci/run` installs what it needs, runs the tests,
+from the last release run. `make cards` writes the model cards in
+`model/cards/`, one `.include`-able subcircuit a corner, from the model bench's
+fitted parameters in the same run. `.ci/run` installs what it needs, runs the tests,
 builds the layout and the model and then runs `signoff run` on every
 configuration in `signoff/`. The clamp contains no logic, so there is no Icarus
 testbench and no OpenROAD flow.
@@ -147,8 +162,12 @@ off. Two configurations judge the drawn cell.
 
 | Configuration                  | Kind   | Checks                                                        | Verdict       |
 |--------------------------------|--------|---------------------------------------------------------------|---------------|
-| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the model bench, the rails bench, three planted faults | SIGNOFF PASS |
-| `signoff/hubshunt_layout.toml` | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS, HBM peak rail with RC extraction at tt, ss_hot and ff_cold | SIGNOFF PASS |
+| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the model bench, the rails bench, three planted faults | SIGNOFF OPEN |
+| `signoff/hubshunt_layout.toml` | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS, the LEF abstract, HBM peak rail, margin and share with RC extraction at tt, ss_hot and ff_cold | SIGNOFF OPEN |
+
+Both are OPEN because of the project's second-generation rows listed in
+`signoff/pending`, which CI prints. Every locked row of the specification is
+met.
 
 The planted faults are a driver stage drawn and netlisted at a tenth of its
 width, caught by the HBM share at three corners, the set device xnset drawn and
@@ -164,7 +183,7 @@ fingers' via3 rows left out of the layout, caught by the rails bench at
 | `spice/`           | one subcircuit a block, the top cell, the array generator   |
 | `layout/`          | the Magic script of the whole clamp and the layout picture script |
 | `benches/`         | sign-off testbenches, and block testbenches in `blocks/`    |
-| `model/`           | the Verilog-A model                                          |
+| `model/`           | the Verilog-A model, its card generator and the generated cards in `cards/` |
 | `measure/`         | release, bias settle and latch decision measure of the wake testbenches, the rails bench, the model bench and the model records |
 | `tests/`           | short tests, the PRBS9 generator and its output and the rails test layouts in `cases/`, planted faults in `faults/` |
 | `signoff/`         | sign-off configurations, locked limits and the pending list |
