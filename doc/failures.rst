@@ -426,12 +426,14 @@ at ff_hot, 149 nA at tt).
 =====================================
 
 The notes below come from the second-generation detector, set stack and hold
-while they were brought up on the schematic, before the control strip is
-redrawn. Unless a note says otherwise, the figures are from ``signoff sim`` on
-a copy of ``signoff/hubshunt.toml`` without the layout key, or from a scratch
-deck that runs the level detector alone with trig on the rail, clk at VSS, a
-1 V/us ramp to 4 V (the static onset) and a 1 V/ns ramp to 7 V (the dynamic
-level), at ff_hot, ff_cold, tt, ss_hot and ss_cold.
+while they were brought up. That netlist and its redrawn control strip are not
+yet the released clamp, whose netlists in ``spice/`` are still the first
+generation, so "now" in these notes means the second-generation netlist.
+Unless a note says otherwise, the figures are from ``signoff sim`` on a copy
+of ``signoff/hubshunt.toml`` without the layout key (the schematic), or from a
+scratch deck that runs the level detector alone with trig on the rail, clk at
+VSS, a 1 V/us ramp to 4 V (the static onset) and a 1 V/ns ramp to 7 V (the
+dynamic level), at ff_hot, ff_cold, tt, ss_hot and ss_cold.
 
 9.1 Bias diode lifted clk on a powered edge
 -------------------------------------------
@@ -486,3 +488,92 @@ by a ratio of about 1.2 to 1.3 from ff_hot to ss_cold. With short devices
 static onset must stay above 2.35 V at ff_hot with mismatch, so the dynamic
 level at ss_cold stays above the 2.8 V goal. A strong-inversion variant had a
 spread of only 1.06 but a dynamic level of 4.1 V to 4.3 V.
+
+9.7 NBIAS coupled up on a powered edge
+--------------------------------------
+
+The clamp did not fire on a powered 1.33 A pulse at ss_cold and ff_cold,
+1.62 V (0.8 mA and 1.6 mA at its peak). The reference's NBIAS was coupled up
+by 0.2 V on the edge (0.517 V to 0.717 V at ss_cold), which made the edge
+detector's sink and the rbias mirror about a hundred times stronger, held
+sense down and lifted clk. The detector now takes its bias through a local
+filter, a long NMOS with its gate on the rail (W = 0.42, L = 4) and a PMOS
+capacitor of about 200 fF.
+
+9.8 clk lifted by its own pull-ups
+----------------------------------
+
+With the 26 fF MOS capacitor, xpres (through the lag of rbias), the reset
+pull-up and the junctions lifted clk by 0.5 V to 0.6 V during the 2.67 A
+powered edge at ss_cold, and trig never rose. The capacitor is now about
+100 fF (W = 4, L = 3), and the rbias follower is L = 2, so clk rises 0.17 V to
+0.25 V on that edge.
+
+9.9 Trials on the edge threshold
+--------------------------------
+
+A sense PMOS with its n-well on its own source took 0.15 V off the threshold,
+but clk pumped the floating well above the rail after a wake and held trig
+high for about 300 ns. A sink four times as wide raised the threshold at
+ff_hot by 0.17 V but added enough capacitance on sense to cost 0.1 V of
+powered peak rail. A PMOS diode in place of the NMOS diode spread the
+threshold from 0.84 V (ff_hot) to 1.65 V (ss_cold) at a 2 V rail. A reset
+pull-up narrowed to 0.42 um left trig high for 200 ns after a wake. All four
+were dropped.
+
+9.10 Latch set in one time step of the wake testbench
+-----------------------------------------------------
+
+At ff_cold (1.98 V and 2.35 V) the latch set in a single time step of the wake
+testbench, whose maximum step is 100 ns, when trig fell quickly while the level
+was low. The same run with a 1 ns step never set. The second trigger stage's
+pull-down is now weak (W = 0.42, L = 2), so trig falls in about 0.7 ns. Such
+flips also came and went with unrelated edits while the reference started at
+ff_cold, 1.62 V, and a reset pull-up on the hold node that is open while ON is
+high removed most of them.
+
+9.11 Static onset too low under mismatch
+----------------------------------------
+
+With the level detector's pull-up at L = 1, the static onset was 2.38 V at
+ff_hot, and 11 of 40 mismatch samples set the latch on a wake to 2.35 V. At
+L = 0.5 the onset is 2.61 V and no sample sets, at a cost of about 0.2 V of
+set rail under the HBM pulse.
+
+9.12 Early release of a powered fire
+------------------------------------
+
+A powered 1.33 A pulse fired the clamp, which let go after 0.17 us. The array
+pulled the rail from 4.0 V to 2.07 V about 1 ns after the set, so trig fell
+while ON had reached only 0.43 V, because the long gates of the reset pull-up
+loaded it, and xpb pulled ONB back. PBIAS also lags the rail by 0.7 V to 0.8 V
+on every fast edge, so the hold pull-up ran at hundreds of times its current,
+and the rail's ringing back to 3.56 V lifted hold through its capacitor from
+-0.33 V to 1.14 V in 2 ns. A copy inverter of ON now drives the reset pull-up,
+the hold current comes from a sample of NBIAS taken before the event, and an
+NMOS gated by the level clears hold while the rail rings above the level.
+
+9.13 Trials on the hold
+-----------------------
+
+A hold capacitor to VSS let the latch come up set at a wake with no sample
+taken, a permanent crowbar. PMOS switches sampling PBIAS stayed off at ss_cold
+through body effect. A chain of long NMOS gated by the rail coupled each edge
+into NBIAS by 0.1 V to 0.3 V, and the clamp never fired. A minimum edge sensor
+leaked above its pull-down at ff_hot and crowbarred its inverter (1546 nA of
+standby). A 600 fF sample capacitor slowed the reference start to 48.7 us at
+ss_cold, and a 300 fF capacitor from PBIAS to the rail, which cured the stall
+after a sag, slowed the kick and set the latch at a 1.98 V wake at ss_cold.
+The hold at a 0.8 V rail is still 20.5 us at ss_cold, where the sample mirror
+needs about 0.83 V of gate drive.
+
+9.14 Level coupled to the rail in the drawn strip
+-------------------------------------------------
+
+On the first drawing of the second-generation strip, the extracted netlist set
+the latch on a 10 ns wake to 2.35 V at ff_hot (gate 1.18 V) and under the HBM
+pulse at a 1.57 V rail at ff_hot. The wiring gave the level node 4.6 fF to VDD
+against 3.1 fF to VSS, and lvb 9.9 fF to VSS, so on a dead-rail edge the level
+followed the rail at about 45 % and half opened the set stack. A PMOS capacitor
+of about 25 fF from the level to VSS keeps it low, and the wake to 2.35 V now
+sets nothing at any corner.
