@@ -577,3 +577,38 @@ against 3.1 fF to VSS, and lvb 9.9 fF to VSS, so on a dead-rail edge the level
 followed the rail at about 45 % and half opened the set stack. A PMOS capacitor
 of about 25 fF from the level to VSS keeps it low, and the wake to 2.35 V now
 sets nothing at any corner.
+
+9.15 Set assist armed from VSS
+------------------------------
+
+The second latch that speeds the set, armed by trig alone, had its NMOS
+(xnarm) returned to VSS. On the extracted strip a 10 ns wake to 2.35 V raised
+trig for a moment and the assist set the clamp with the level detector still
+low. The assist now returns through xnenable, so it acts only above the level,
+and the 2.35 V wake sets nothing at any corner.
+
+9.16 ONB following a dead-rail edge
+-----------------------------------
+
+On a wake from a dead rail, ONB rose with the rail at about half its height
+through the latch's own capacitances, and the HBM bench read a bogus set rail
+of 0.27 V, the instant ONB first crossed half the rail. A PMOS capacitor from
+the rail to ONB (xponbcap, its n-well on ONB) holds ONB with the rail, so the
+set rail is read where the latch really flips.
+
+9.17 Hold sample slowing the reference start
+--------------------------------------------
+
+The sampled NBIAS hold put its 150 fF sample capacitor on NBIAS while the
+reference started, and at ss_cold with a 1.62 V rail the reference took 26 us
+to start. The sample PMOS capacitor (xpncap) went from L = 4 to L = 2, about
+75 fF, and the start is 3.5 us.
+
+9.18 First subcircuit definition wins in a hand rerun
+-----------------------------------------------------
+
+A hand rerun of a bench's run.sp, with an edited subcircuit pasted in line,
+kept the old behaviour: run.sp includes cells.spice before the lines below
+it, and ngspice keeps the first definition of a subcircuit name. Trials are
+now made on a copy of the netlist in spice/ and rerun through ``signoff sim``.
+This is a trap of the bench flow, not of the circuit, and cost no figure.
