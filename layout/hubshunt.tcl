@@ -16,7 +16,6 @@ set margin_x   1.9
 set ring_w     0.36
 set bus_w      2.0
 set strip_gap  10.0
-set strip_h    42.41
 
 # The four centre slots of the 8 x 8 grid stay empty, so the tree can be a
 # full binary H-tree and still feed exactly 60 units.
@@ -34,10 +33,10 @@ set gate_root_y  [expr {$array_h + 2.0}]
 set gate_root    [list [expr {$gate_root_x - 1.0}] [expr {$gate_root_y - 1.0}] \
                        [expr {$gate_root_x + 1.0}] [expr {$gate_root_y + 1.0}]]
 
-# Rail buses on met3 beside the array and on met4 up to the strip's top
-set bus_top  [expr {$array_h + $strip_gap + $strip_h}]
-set vdd_bus  [list 0.0 0.0 $bus_w $bus_top]
-set vss_bus  [list [expr {$array_w - $bus_w}] 0.0 $array_w $bus_top]
+# Rail buses on met3 beside the array and on met4, later extended to the
+# strip's top
+set vdd_bus  [list 0.0 0.0 $bus_w $array_h]
+set vss_bus  [list [expr {$array_w - $bus_w}] 0.0 $array_w $array_h]
 
 if {[info exists env(HUBSHUNT_LAYOUT_DIR)]} {
     set out_dir $env(HUBSHUNT_LAYOUT_DIR)
@@ -315,13 +314,19 @@ via_array via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$
 # Control strip
 #------------------------------------------------------------------------------
 # Bias, detector, delay and driver, centred on the gate root above the array.
-# Lengths along x in the tables are from the strip's left edge.
+# Devices are placed from the tables below. Met2 tracks, their levels and the
+# met3 trunks that join them are derived from the placement.
 set tap_w        0.29
 set ring_margin  0.45
 set device_gap   0.35
 set trunk_w      0.40
 set power_w      0.80
 set strap_w      1.60
+set track_w      0.28
+set metal3_space 0.35
+
+# Met2 gap between two tracks on one level, measured from their crossings
+set track_space  0.2
 
 # Strip nets of a folded row, the shared net between drains
 proc fold {shared drains} {
@@ -332,26 +337,31 @@ proc fold {shared drains} {
     return $strips
 }
 
-# Devices: kind, finger width, length, fingers, gate net and the nets of the
-# source and drain strips from left to right (two nets alternate). Parallel
-# schematic devices share one entry and series devices are fingers of one
+#------------------------------------------------------------------------------
+# Device table
+#------------------------------------------------------------------------------
+# Kind, finger width, length, fingers, gate net and the nets of the source and
+# drain strips from left to right (two nets alternate). Parallel schematic
+# devices share one entry and series devices with one gate are fingers of one
 # entry. The mirror row holds xp1, xp2, xp3, xpsense and the delay's xpup
 # (drains pbias, nbias, nres, kickb, hold) as units of two 5 um fingers,
 # mirrored about the row's centre, and det_pair holds xpdiode and xpres. The
 # match row holds xn1, xn2a to xn2d and the detector's xnmirror as units of
-# W = 2, with a shorted dummy at each end.
+# W = 2, with a shorted dummy at each end. det_reset holds xpresetb and
+# xpreseta. The new detector and level devices are folded into fingers of
+# 2 um or less, so that the second rows stay 2 um tall.
 set devices [subst {
     mirror        pfet 5    0.5  40 pbias  {[fold VDD {
-                      pbias nbias nres hold nres kickb nres nbias pbias nres
-                      nres pbias nbias nres kickb nres hold nres nbias pbias}]}
+                      pbias nbias nres pullup nres kickb nres nbias pbias nres
+                      nres pbias nbias nres kickb nres pullup nres nbias pbias}]}
     match01       nfet 2    2.5  1  VSS    {VSS VSS}
     match02       nfet 2    2.5  1  nbias  {pbias degen}
     match03       nfet 2    2.5  1  nbias  {pbias degen}
     match04       nfet 2    2.5  1  nbias  {pbias degen}
     match05       nfet 2    2.5  1  nbias  {pbias degen}
     match06       nfet 2    2.5  1  nbias  {nbias VSS}
-    match07       nfet 2    2.5  1  nbias  {rbias VSS}
-    match08       nfet 2    2.5  1  nbias  {rbias VSS}
+    match07       nfet 2    2.5  1  nlocal {rbias VSS}
+    match08       nfet 2    2.5  1  nlocal {rbias VSS}
     match09       nfet 2    2.5  1  nbias  {nbias VSS}
     match10       nfet 2    2.5  1  nbias  {pbias degen}
     match11       nfet 2    2.5  1  nbias  {pbias degen}
@@ -366,25 +376,62 @@ set devices [subst {
     bias_xpinv    pfet 0.42 0.15 1  kickb  {kick VDD}
     bias_xpkcap   pfet 3    2    1  kickb  {VSS VSS}
     det_pair      pfet 4    0.5  2  rbias  {rbias VDD clk}
-    det_xcap      pfet 2    1.5  1  clk    {VSS VSS}
+    det_xpfollow  pfet 2    2    4  rbias  {VDD VDD}
+    det_xcap      pfet 4    3    1  clk    {VSS VSS}
     det_xpleak    pfet 0.42 0.15 1  VDD    {clk VDD}
-    det_xninv     nfet 1    0.15 1  clk    {trig VSS}
-    det_xpinv     pfet 2    0.15 1  clk    {trig VDD}
-    dly_xnset     nfet 3    0.5  1  trig   {onb enable}
-    dly_xnenable  nfet 3    0.5  1  enable {enable VSS}
+    det_xnfilter  nfet 0.42 4    1  VDD    {nlocal nbias}
+    det_xnfcap    pfet 5    5    1  nlocal {VSS VSS}
+    det_reset     pfet 1    8    2  oncopy {VDD reset clk}
+    det_xnedge    nfet 2    0.15 2  VDD    {VDD esrc VDD}
+    det_xpsense   pfet 2    0.18 2  clk    {esrc sense esrc}
+    det_xnsink    nfet 2    2.5  2  nlocal {VSS sense VSS}
+    det_xnbuf1    nfet 1    0.15 1  sense  {senseb VSS}
+    det_xpbuf1    pfet 0.42 0.18 1  sense  {senseb VDD}
+    det_xnbuf2    nfet 0.42 2    1  senseb {trig VSS}
+    det_xpbuf2    pfet 1.5  0.18 2  senseb {VDD trig VDD}
+    dly_xpchainsw pfet 2    0.18 1  clk    {chain VDD}
+    dly_xnchaina  nfet 1    0.15 1  chain  {chain chain1}
+    dly_xnchainb  nfet 1    0.15 1  chain1 {chain1 chain2}
+    dly_xnmirror  nfet 0.5  0.15 1  chain2 {chain2 VSS}
+    dly_xnsense   nfet 2    0.15 1  chain2 {lvb VSS}
+    dly_xplpull   pfet 1    0.5  1  VSS    {lvb VDD}
+    dly_xnhyst    nfet 1    0.15 1  chain2 {lvb hyst}
+    dly_xnhsw     nfet 2    0.15 1  level  {hyst VSS}
+    dly_xplevcap  pfet 4    0.75 1  level  {VSS VSS}
+    dly_xponbcap  pfet 1    0.5  1  VDD    {onb onb}
+    dly_xplcap    pfet 1    0.5  1  VDD    {lvb lvb}
+    dly_xplinv    pfet 2    0.15 1  lvb    {level VDD}
+    dly_xnlinv    nfet 0.42 0.5  1  lvb    {level VSS}
+    dly_xnset     nfet 3    0.15 1  trig   {onb enable}
+    dly_xnenable  nfet 3    0.15 1  level  {enable VSS}
     dly_xpassist  pfet 4    0.18 2  onb    {VDD assist VDD}
     dly_xnassist  nfet 0.42 0.15 1  onb    {assist VSS}
     dly_xnpull    nfet 4    0.15 1  assist {onb armed}
-    dly_xnarm     nfet 4    0.15 1  trig   {armed VSS}
+    dly_xnarm     nfet 4    0.15 1  trig   {armed enable}
     dly_xpa       pfet 0.42 0.35 1  onb    {on VDD}
     dly_xna       nfet 0.42 0.15 1  onb    {on VSS}
     dly_xpb       pfet 1    0.15 1  on     {onb VDD}
     dly_xnb       nfet 0.42 2    1  on     {onb VSS}
     dly_xpon      pfet 2    1    1  on     {VSS VSS}
-    dly_xphold    pfet 4    1    1  hold   {VDD VDD}
+    dly_xphold    pfet 5    1    2  hold   {VDD VDD}
     dly_xpleak    pfet 0.42 0.15 1  VDD    {hold VDD}
     dly_xnclear   nfet 2    0.15 1  trig   {hold VSS}
-    dly_xnreset   nfet 2    0.15 1  hold   {on VSS}
+    dly_xnreset   nfet 4    0.15 2  hold   {VSS on}
+    dly_xnring    nfet 2    0.15 1  level  {hold VSS}
+    dly_xpcopy    pfet 0.42 1    1  onb    {oncopy VDD}
+    dly_xncopy    nfet 0.42 1    1  onb    {oncopy VSS}
+    dly_xpedge    pfet 0.42 0.5  1  clk    {edge VDD}
+    dly_xnedge    nfet 2    2.5  1  nbias  {edge VSS}
+    dly_xpedgeinv pfet 0.42 0.15 1  edge   {edgeb VDD}
+    dly_xnedgeinv nfet 0.42 0.15 1  edge   {edgeb VSS}
+    dly_xnsamplea nfet 0.42 0.15 1  edgeb  {nbias2 nbias}
+    dly_xnsampleb nfet 0.42 0.15 1  onb    {nhold nbias2}
+    dly_xpncap    pfet 5    2    1  nhold  {VSS VSS}
+    dly_xnsink    nfet 2    2.5  2  nhold  {VSS hbias}
+    dly_xnbackup  nfet 0.42 4    1  nbias  {hbias VSS}
+    dly_xphdiode  pfet 5    0.5  4  hbias  {VDD hbias}
+    dly_xpup      pfet 1.4  0.5  1  hbias  {hold VDD}
+    dly_xpresetsw pfet 1    0.15 1  on     {hold pullup}
     drv_xp1       pfet 1    0.18 1  onb    {stage1 VDD}
     drv_xn1       nfet 2    0.15 1  onb    {stage1 VSS}
     drv_xp2       pfet 4    0.18 4  stage1 {VDD stage2}
@@ -393,83 +440,89 @@ set devices [subst {
     drv_xn3       nfet 5    0.15 12 stage2 {VSS gate}
 }]
 
+#------------------------------------------------------------------------------
+# Band table
+#------------------------------------------------------------------------------
 # Bands from the bottom, regions from the left: ring kind (p tap ring, or
-# n-well with its tap ring), ring net and device rows from the bottom. The
-# detector's PMOS share the mirror well, because a well of their own doubled
-# the wiring capacitance from clk to VDD.
+# n-well with its tap ring), ring net and device rows from the bottom. A
+# number in a row leaves that much room between its neighbours. The
+# detector's clk devices share the mirror well, because a well of their own
+# doubled the wiring capacitance from clk to VDD. xplcap has a well of its own
+# on lvb. A terminal on VDD or VSS outside a ring of that net runs to the
+# nearest such ring in its band.
+# The level detector and the trigger buffer face each other across the
+# delay_n and driver_p boundary, and the room in driver_p's second row keeps
+# xpsense beside xnedge and xnsink.
 set bands {
     {
         {delay_cap     n VSS {{dly_xpon}}}
         {delay_n       p VSS {{dly_xnset dly_xnenable dly_xnpull dly_xnarm dly_xnassist
-                               dly_xnclear dly_xnreset dly_xna dly_xnb}}}
-        {driver_p      n VDD {{drv_xp1 drv_xp2 drv_xp3}}}
-        {driver_n      p VSS {{drv_xn1 drv_xn2 drv_xn3}}}
-        {detector_n    p VSS {{det_xninv}}}
-        {detector_cap  n VSS {{det_xcap}}}
+                               dly_xnclear dly_xnreset dly_xna dly_xnb}
+                              {dly_xnsense dly_xnhyst dly_xnlinv dly_xnhsw det_xnbuf2 det_xnbuf1
+                               det_xnfilter}}}
+        {driver_p      n VDD {{drv_xp1 drv_xp2 drv_xp3}
+                              {det_xpbuf1 det_xpbuf2 dly_xplinv dly_xplpull dly_xpchainsw
+                               9.8 det_xpsense}}}
+        {driver_n      p VSS {{drv_xn1 drv_xn2 drv_xn3}
+                              {det_xnedge det_xnsink}}}
+        {detector_cap  n VSS {{det_xnfcap dly_xplevcap}
+                              {det_xcap bias_xpkcap}}}
     }
     {
-        {delay_p       n VDD {{dly_xpleak dly_xphold dly_xpassist dly_xpb dly_xpa}}}
-        {bias_cap      n VSS {{bias_xpkcap}}}
-        {mirror_p      n VDD {{bias_xpinv mirror det_pair det_xpinv det_xpleak}}}
+        {delay_p       n VDD {{dly_xpleak dly_xphold dly_xpassist dly_xpb dly_xpa}
+                              {dly_xphdiode dly_xpup dly_xpresetsw dly_xpcopy dly_xpedge
+                               dly_xpedgeinv}}}
+        {level_cap     n lvb {{dly_xplcap}}}
+        {onb_cap       n onb {{dly_xponbcap}}}
+        {mirror_p      n VDD {{bias_xpinv mirror det_pair det_xpleak}
+                              {det_reset det_xpfollow}}}
     }
     {
         {bias_n        p VSS {{match01 match02 match03 match04 match05 match06 match07
                                match08 match09 match10 match11 match12 match13 match14}
-                              {bias_xn3 bias_xnleak bias_xninv}
-                              {bias_xn4}
-                              {bias_xnkick}}}
+                              {bias_xn3 bias_xnleak bias_xninv dly_xnring dly_xncopy
+                               dly_xnedgeinv}
+                              {bias_xn4 dly_xnchaina dly_xnchainb dly_xnsamplea dly_xnsampleb}
+                              {bias_xnkick dly_xnmirror}
+                              {dly_xnedge dly_xnsink dly_xnbackup}}}
+        {hold_cap      n VSS {{dly_xpncap}}}
     }
 }
 
-# Met2 tracks of each channel, levels counted upwards. Channel 2k lies below
-# row k of the strip (gate stubs), channel 2k + 1 above it (source and drain
-# strips). Entries: net and level, then for a power track its ring and the
-# ring side it runs to (left, right or across), then a width if not 0.28.
-set tracks {
-    0  {{on 0} {trig 1} {enable 2} {assist 2} {onb 3} {hold 4} {stage1 0} {stage2 2}
-        {clk 0}}
-    1  {{VSS 0 delay_cap across} {VSS 0 delay_n across} {onb 1} {enable 2} {on 2}
-        {armed 3} {hold 4} {assist 3} {VDD 0 driver_p across 0.8} {stage1 1} {stage2 2}
-        {gate 3 1.2} {VSS 0 driver_n across 0.8} {trig 0} {VSS 1 detector_n right}
-        {VSS 0 detector_cap across}}
-    2  {{VDD 0 delay_p left} {hold 0} {onb 1} {on 2} {kickb 0} {pbias 1} {rbias 0}
-        {clk 0} {VDD 0 mirror_p right}}
-    3  {{VDD 0 delay_p across} {hold 1} {assist 2} {onb 3} {on 4} {VSS 0 bias_cap across}
-        {VDD 0 mirror_p across} {kick 2} {pbias 3} {nbias 4} {nres 5} {kickb 2} {trig 1}
-        {rbias 2} {clk 3}}
-    4  {{VSS 0 bias_n left} {nbias 0} {VSS 0 bias_n right}}
-    5  {{VSS 0 bias_n across} {pbias 1} {degen 2} {nbias 3} {rbias 4}}
-    6  {{nres 0} {kickb 0} {VSS 1 bias_n right}}
-    7  {{degen 0} {kick 0} {kickb 1} {VSS 2 bias_n right}}
-    8  {{nres 0}}
-    9  {{nres 0} {VSS 0 bias_n right}}
-    10 {{kick 0}}
-    11 {{pbias 0} {VSS 0 bias_n right}}
+# Tracks wider than the 0.28 default, by net or by device and power net. A
+# device's power track runs across its ring, so the power trunks over the
+# ring collect its current.
+set wide_tracks {
+    gate            1.2
+    {drv_xp3 VDD}   0.8
+    {drv_xn3 VSS}   0.8
 }
 
-# Met3 trunks of the nets met in more than one channel. The gate trunk runs
-# down the strip's centre to the tree root.
+# Fixed met3 trunks, from the strip's left edge. The gate trunk runs down the
+# strip's centre to the tree root. Every other net met in more than one
+# channel gets its trunk at the free place that adds the least track. rbias
+# is held beside det_pair, because at that place it ran through the mirror's
+# strip channel and cost a level there.
 set trunk_x {
-    assist  9.595   clk    52.525   degen  9.640   enable  6.255
-    hold    8.775   kick   24.360   kickb 39.955   nbias  21.220
-    nres   25.160   on      7.095   onb    7.915   pbias  18.635
-    rbias  50.985   stage1 39.465   stage2 42.045  trig   48.955
+    rbias  47.00
 }
 
-# Power trunks of each ring
+# Power trunks of each ring, from the ring's left edge
 set power_x {
-    delay_cap     1.710
-    delay_n      10.640
-    driver_p     {21.345 29.200 34.575}
-    driver_n     {41.000 45.845}
-    detector_n   49.975
-    detector_cap 53.560
-    delay_p       4.615
-    bias_cap     12.150
-    mirror_p     35.795
-    bias_n       27.760
+    delay_cap     1.53
+    delay_n       6.70
+    driver_p      {3.30 11.16 16.50}
+    driver_n      {2.42 7.27}
+    detector_cap  1.78
+    delay_p       4.43
+    mirror_p      22.00
+    bias_n        27.58
+    hold_cap      2.50
 }
 
+#------------------------------------------------------------------------------
+# Strip helpers
+#------------------------------------------------------------------------------
 # Ring spacing, wider between two n-wells
 proc region_gap {kind1 kind2} {
     return [expr {$kind1 ne $kind2 ? 0.70 : ($kind1 eq "n" ? 1.70 : 0.60)}]
@@ -533,19 +586,69 @@ proc device_shape {kind w l nf} {
     return $cell
 }
 
-# Track that a terminal at x joins. A power track belongs to one ring and
-# takes the terminals of its half, unless it runs across.
-proc find_track {channel net ring x} {
-    global track region
-    set middle [expr {([dict get $region($ring) x1] + [dict get $region($ring) x2]) / 2}]
-    set half [expr {$x < $middle ? "left" : "right"}]
-    foreach id [list [list $channel $net] [list $channel $net $ring across] \
-                     [list $channel $net $ring $half]] {
-        if {[info exists track($id)]} {
-            return $id
+proc region_middle {name} {
+    global region
+    return [expr {([dict get $region($name) x1] + [dict get $region($name) x2]) / 2}]
+}
+
+# Ring whose power track a VDD or VSS terminal at x joins: its own ring if
+# the net matches, else the nearest ring of that net in the band
+proc power_ring {net ring x} {
+    global region
+    if {[dict get $region($ring) net] eq $net} {
+        return $ring
+    }
+    set best {}
+    set band [dict get $region($ring) band]
+    foreach name [lsort [array names region]] {
+        if {[dict get $region($name) band] != $band || [dict get $region($name) net] ne $net} {
+            continue
+        }
+        set distance [expr {max(0.0, [dict get $region($name) x1] - $x, $x - [dict get $region($name) x2])}]
+        if {$best eq {} || $distance < $nearest} {
+            set best $name
+            set nearest $distance
         }
     }
-    error "no $net track in channel $channel at x = $x"
+    if {$best eq {}} {
+        error "no $net ring in the band of $ring for a terminal at x = $x"
+    }
+    return $best
+}
+
+# Track that a terminal at x joins. A terminal on its ring's net joins a
+# power track of that ring, which runs from the terminals to the nearer ring
+# side. It runs across the ring when it is wide, or when the ring is on a
+# signal net.
+proc track_of {channel net ring x} {
+    global across region
+    if {$net in {VDD VSS}} {
+        set ring [power_ring $net $ring $x]
+    } elseif {$net ne [dict get $region($ring) net]} {
+        return [list $channel $net]
+    }
+    if {[info exists across([list $channel $net $ring])] || $net ni {VDD VSS}} {
+        set side across
+    } else {
+        set side [expr {$x < [region_middle $ring] ? "left" : "right"}]
+    }
+    return [list $channel $net $ring $side]
+}
+
+# Track of a terminal, made on first use
+proc join_track {channel net ring x} {
+    global track wide_tracks track_w across
+    set id [track_of $channel $net $ring $x]
+    if {![info exists track($id)]} {
+        set width $track_w
+        if {[llength $id] > 2 && [info exists across([lrange $id 0 2])]} {
+            set width $across([lrange $id 0 2])
+        } elseif {[dict exists $wide_tracks $net]} {
+            set width [dict get $wide_tracks $net]
+        }
+        set track($id) [dict create width $width points {}]
+    }
+    dict lappend track($id) points $x
 }
 
 proc track_y {id} {
@@ -567,6 +670,87 @@ proc crossing {x half id} {
     return [list [expr {$y - $reach}] [expr {$y + $reach}]]
 }
 
+# Whether a power trunk at x over the channels in reach lands on a track
+proc power_crosses {x reach id} {
+    global track
+    set channel [lindex $id 0]
+    return [expr {$channel >= [lindex $reach 0] && $channel <= [lindex $reach 1] &&
+                  $x >= [dict get $track($id) x1] - 0.01 && $x <= [dict get $track($id) x2] + 0.01}]
+}
+
+# Name of a placed met3 bar that a vertical bar at x over channels low to
+# high would come too near, or nothing. Bars are kept as
+# {name x half first_channel last_channel}.
+proc met3_clash {x half low high} {
+    global met3_bars metal3_space
+    foreach bar $met3_bars {
+        lassign $bar name other other_half other_low other_high
+        if {$low <= $other_high && $other_low <= $high &&
+                abs($x - $other) < $half + $other_half + $metal3_space} {
+            return $name
+        }
+    }
+    return {}
+}
+
+# Trunk of a net: the gate's at the tree root, a fixed one from the table,
+# else the best free place
+proc place_trunk {net low high} {
+    global gate_root_x strip_x0 trunk_x trunk_w met3_bars trunk
+    set half [expr {$net eq "gate" ? 0.6 : $trunk_w / 2}]
+    if {$net eq "gate"} {
+        set x $gate_root_x
+        set low -1
+    } elseif {[dict exists $trunk_x $net]} {
+        set x [expr {$strip_x0 + [dict get $trunk_x $net]}]
+    } else {
+        set x [trunk_place $net $half $low $high]
+    }
+    set clash [met3_clash $x $half $low $high]
+    if {$clash ne {}} {
+        error "$net trunk clashes with $clash"
+    }
+    lappend met3_bars [list $net $x $half $low $high]
+    set trunk($net) $x
+}
+
+# Free x for the trunk of a net that adds the least length to its tracks,
+# the nearest to the median of its terminals among equals
+proc trunk_place {net half low high} {
+    global track net_points strip_x0 strip_x1
+    set spans {}
+    foreach id [array names track] {
+        if {[lindex $id 1] eq $net} {
+            set points [concat [dict get $track($id) points] [dict get $track($id) ends]]
+            lappend spans [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]
+        }
+    }
+    set points [lsort -real $net_points($net)]
+    set middle [lindex $points [expr {[llength $points] / 2}]]
+    set best {}
+    for {set x [on_grid [expr {$strip_x0 + 0.6}]]} {$x <= $strip_x1 - 0.6} {set x [on_grid [expr {$x + 0.05}]]} {
+        if {[met3_clash $x $half $low $high] ne {}} {
+            continue
+        }
+        set cost 0.0
+        foreach {left right} $spans {
+            set cost [expr {$cost + max(0.0, $left - $x) + max(0.0, $x - $right)}]
+        }
+        set cost [expr {$cost + 0.01 * abs($x - $middle)}]
+        if {$best eq {} || $cost < $best_cost} {
+            set best $x
+            set best_cost $cost
+        }
+    }
+    if {$best eq {}} {
+        error "no room for the $net trunk"
+    }
+    return $best
+}
+
+#------------------------------------------------------------------------------
+# Placement
+#------------------------------------------------------------------------------
 # Device shapes
 foreach {name kind w l nf gate strips} $devices {
     if {[llength $strips] == 2 && $nf > 1} {
@@ -605,6 +789,17 @@ for {set band 0} {$band < [llength $bands]} {incr band} {
         foreach row $rows {
             set width [expr {-$device_gap}]
             foreach item $row {
+                if {[string is double -strict $item]} {
+                    set width [expr {$width + $item}]
+                    continue
+                }
+                if {![info exists device($item)]} {
+                    error "band entry $item is not in the device table"
+                }
+                if {[info exists placed($item)]} {
+                    error "$item is placed twice"
+                }
+                set placed($item) $name
                 set cell [dict get $device($item) cell]
                 set width [expr {$width + $device_gap + [dict get $shape($cell) width]}]
             }
@@ -619,8 +814,14 @@ for {set band 0} {$band < [llength $bands]} {incr band} {
     }
     lappend band_w [expr {$x + 0.18}]
 }
+foreach name [array names device] {
+    if {![info exists placed($name)]} {
+        error "$name is in no band"
+    }
+}
 set strip_w  [tcl::mathfunc::max {*}$band_w]
 set strip_x0 [on_grid [expr {$gate_root_x - $strip_w / 2}]]
+set strip_x1 [expr {$strip_x0 + $strip_w}]
 set strip_y0 [expr {$array_h + $strip_gap}]
 
 # Devices abutted by their measured widths, two channels a row
@@ -639,6 +840,10 @@ for {set band 0} {$band < [llength $bands]} {incr band} {
         foreach items [dict get $region($name) rows] {
             set x [expr {[dict get $region($name) x1] + $tap_w + $ring_margin}]
             foreach item $items {
+                if {[string is double -strict $item]} {
+                    set x [expr {$x + $item}]
+                    continue
+                }
                 set x [on_grid $x]
                 dict set device($item) x $x
                 dict set device($item) channel $channel_of($band,$row)
@@ -650,67 +855,178 @@ for {set band 0} {$band < [llength $bands]} {incr band} {
     }
 }
 set last_channel [expr {$channel - 1}]
-foreach {net x} $trunk_x {
-    set trunk($net) [expr {$strip_x0 + $x}]
-}
-set trunk(gate) $gate_root_x
 
-# Track table, then the terminals: gate stubs below each row, source and
-# drain strips above it. Nets that meet one strip only get no track.
-for {set channel 0} {$channel <= $last_channel} {incr channel} {
-    set level_w($channel) {}
-}
-dict for {channel entries} $tracks {
-    foreach entry $entries {
-        if {[lindex $entry 0] in {VDD VSS}} {
-            lassign $entry net level ring side width
-            set id [list $channel $net $ring $side]
-        } else {
-            lassign $entry net level width
-            set id [list $channel $net]
+#------------------------------------------------------------------------------
+# Tracks and trunks
+#------------------------------------------------------------------------------
+# Wide power tracks by channel
+dict for {key width} $wide_tracks {
+    if {[llength $key] == 2} {
+        lassign $key name net
+        set channel [dict get $device($name) channel]
+        if {$net ne [dict get $device($name) gate]} {
+            incr channel
         }
-        if {$width eq {}} {
-            set width 0.28
-        }
-        set track($id) [dict create level $level width $width points {}]
-        while {[llength $level_w($channel)] <= $level} {
-            lappend level_w($channel) 0.28
-        }
-        lset level_w($channel) $level [expr {max([lindex $level_w($channel) $level], $width)}]
+        set across([list $channel $net [dict get $device($name) ring]]) $width
     }
 }
-foreach name [array names device] {
+
+# Terminals: gate stubs below each row, source and drain strips above it.
+# Nets that meet one strip only get no track.
+foreach name [lsort [array names device]] {
     dict with device($name) {
         lassign [dict get $shape($cell) gate] left bottom right
-        set point [on_grid [expr {$x + ($left + $right) / 2}]]
-        dict lappend track([find_track $channel $gate $ring $point]) points $point
+        join_track $channel $gate $ring [on_grid [expr {$x + ($left + $right) / 2}]]
         foreach net $strips offset [dict get $shape($cell) strips] {
             if {$uses($net) > 1} {
-                set point [on_grid [expr {$x + $offset}]]
-                dict lappend track([find_track [expr {$channel + 1}] $net $ring $point]) points $point
+                join_track [expr {$channel + 1}] $net $ring [on_grid [expr {$x + $offset}]]
             }
         }
     }
 }
 
-# Track ends: the terminals, the net's trunk, and for a power track its
-# ring sides
-foreach id [array names track] {
+# Power tracks end on their ring's sides
+foreach id [lsort [array names track]] {
     lassign $id channel net ring side
-    set points [dict get $track($id) points]
-    if {[info exists trunk($net)]} {
-        lappend points $trunk($net)
-    }
+    set ends {}
     if {$ring ne {} && $side ne "right"} {
-        lappend points [expr {[dict get $region($ring) x1] + $tap_w / 2}]
+        lappend ends [expr {[dict get $region($ring) x1] + $tap_w / 2}]
     }
     if {$ring ne {} && $side ne "left"} {
-        lappend points [expr {[dict get $region($ring) x2] - $tap_w / 2}]
+        lappend ends [expr {[dict get $region($ring) x2] - $tap_w / 2}]
+    }
+    dict set track($id) ends $ends
+}
+
+# Trunk of each net met in more than one channel, the fixed ones placed
+# before the power trunks and the others after, longest first
+foreach id [array names track] {
+    lassign $id channel net
+    if {$net ni {VDD VSS}} {
+        lappend net_channels($net) $channel
+        lappend net_points($net) {*}[dict get $track($id) points]
+    }
+}
+set trunk_order {}
+foreach net [lsort [array names net_channels]] {
+    set channels [lsort -integer -unique $net_channels($net)]
+    if {[llength $channels] > 1 || [dict exists $trunk_x $net] || $net eq "gate"} {
+        set span [expr {[lindex $channels end] - [lindex $channels 0]}]
+        set fixed [expr {[dict exists $trunk_x $net] || $net eq "gate"}]
+        lappend trunk_order [list $net $fixed $span [lindex $channels 0] [lindex $channels end]]
+    }
+}
+set trunk_order [lsort -integer -decreasing -index 2 $trunk_order]
+set met3_bars {}
+foreach entry $trunk_order {
+    lassign $entry net fixed span low high
+    if {$fixed} {
+        place_trunk $net $low $high
+    }
+}
+
+# Power trunks reach from their ring to their strap: a VDD trunk down to the
+# strap below the first band, a VSS trunk up to the strap above the last. One
+# that would clash with another moves to the nearest free place in its ring.
+set power_trunks {}
+dict for {name offsets} $power_x {
+    set net  [dict get $region($name) net]
+    set band [dict get $region($name) band]
+    if {$net eq "VDD"} {
+        set reach [list -1 [expr {$channel_of($band,[expr {$band_rows($band) - 1}]) + 1.5}]]
+    } else {
+        set reach [list [expr {$channel_of($band,0) - 0.5}] [expr {$last_channel + 1}]]
+    }
+    foreach offset $offsets {
+        set x {}
+        set want [expr {[dict get $region($name) x1] + $offset}]
+        for {set step 0} {$step < 400} {incr step} {
+            set try [on_grid [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]]
+            if {$try > [dict get $region($name) x1] + 0.6 && $try < [dict get $region($name) x2] - 0.6 &&
+                    [met3_clash $try [expr {$power_w / 2}] {*}$reach] eq {}} {
+                set x $try
+                break
+            }
+        }
+        if {$x eq {}} {
+            error "no room for the power trunk of $name at $offset"
+        }
+        lappend met3_bars [list $name $x [expr {$power_w / 2}] {*}$reach]
+        lappend power_trunks [list $name $x $reach]
+    }
+}
+
+# Signal trunks placed after the power trunks
+foreach entry $trunk_order {
+    lassign $entry net fixed span low high
+    if {!$fixed} {
+        place_trunk $net $low $high
+    }
+}
+
+# Track ends: the terminals, the net's trunk and the ring sides
+foreach id [array names track] {
+    lassign $id channel net
+    set points [concat [dict get $track($id) points] [dict get $track($id) ends]]
+    if {[info exists trunk($net)]} {
+        lappend points $trunk($net)
     }
     dict set track($id) x1 [tcl::mathfunc::min {*}$points]
     dict set track($id) x2 [tcl::mathfunc::max {*}$points]
 }
 
+# Met2 reach of each track: the track, and the trunk crossings on it
+foreach id [array names track] {
+    lassign $id channel net
+    set left  [expr {[dict get $track($id) x1] - 0.19}]
+    set right [expr {[dict get $track($id) x2] + 0.19}]
+    if {[info exists trunk($net)]} {
+        set half [expr {$net eq "gate" ? 0.6 : $trunk_w / 2}]
+        set left  [expr {min($left, $trunk($net) - $half)}]
+        set right [expr {max($right, $trunk($net) + $half)}]
+    }
+    foreach entry $power_trunks {
+        lassign $entry name x reach
+        if {[dict get $region($name) net] eq $net && [power_crosses $x $reach $id]} {
+            set left  [expr {min($left, $x - $power_w / 2)}]
+            set right [expr {max($right, $x + $power_w / 2)}]
+        }
+    }
+    dict set track($id) reach [list $left $right]
+}
+
+# Levels of each channel, lowest free level first in order of x
+for {set channel 0} {$channel <= $last_channel} {incr channel} {
+    set level_w($channel) {}
+    set level_end($channel) {}
+}
+set by_start {}
+foreach id [array names track] {
+    lappend by_start [list $id [lindex [dict get $track($id) reach] 0]]
+}
+foreach entry [lsort -real -index 1 [lsort -index 0 $by_start]] {
+    lassign $entry id start
+    set channel [lindex $id 0]
+    set level 0
+    foreach end $level_end($channel) {
+        if {$end + $track_space <= $start} {
+            break
+        }
+        incr level
+    }
+    set width [dict get $track($id) width]
+    if {$level == [llength $level_end($channel)]} {
+        lappend level_end($channel) 0.0
+        lappend level_w($channel) $width
+    }
+    lset level_end($channel) $level [lindex [dict get $track($id) reach] 1]
+    lset level_w($channel) $level [expr {max([lindex $level_w($channel) $level], $width)}]
+    dict set track($id) level $level
+}
+
+#------------------------------------------------------------------------------
+# Rows
+#------------------------------------------------------------------------------
 # Rows from the bottom: gate levels, gate bar, devices, source and drain
 # levels. The VDD strap and the gate landing lie below the first band.
 set vdd_y1 $strip_y0
@@ -725,7 +1041,7 @@ for {set band 0} {$band < [llength $bands]} {incr band} {
         foreach side {0 1} {
             set channel [expr {$channel_of($band,$row) + $side}]
             if {$side == 1} {
-                set row_top 0.0
+                set row_top $cursor
                 foreach name [array names device] {
                     if {[dict get $device($name) channel] == $channel - 1} {
                         set geometry $shape([dict get $device($name) cell])
@@ -770,10 +1086,11 @@ for {set band 0} {$band < [llength $bands]} {incr band} {
 }
 set vss_y1 [on_grid [expr {$band_high([expr {[llength $bands] - 1}]) - 0.3}]]
 set vss_y2 [expr {$vss_y1 + $strap_w}]
-if {$vss_y2 - $strip_y0 > $strip_h + 0.001} {
-    error "the control strip is [expr {$vss_y2 - $strip_y0}] um tall, the rail buses reach $strip_h"
-}
+set strip_h [expr {$vss_y2 - $strip_y0}]
 
+#------------------------------------------------------------------------------
+# Drawing
+#------------------------------------------------------------------------------
 # Devices, each with a gate bar over the generator's contacts, a stub down
 # to its gate track and its strips up to their tracks
 foreach name [array names device] {
@@ -794,7 +1111,7 @@ foreach name [array names device] {
         rect li     [expr {$left - 0.08}] $bottom [expr {$right + 0.08}] $top
         rect metal1 [expr {$left - 0.06}] [expr {$bottom - 0.03}] [expr {$right + 0.06}] [expr {$top + 0.03}]
         set point [on_grid [expr {($left + $right) / 2}]]
-        set level [track_y [find_track $channel $gate $ring $point]]
+        set level [track_y [track_of $channel $gate $ring $point]]
         rect metal1 [expr {$point - 0.13}] [expr {$level - 0.18}] \
                     [expr {$point + 0.13}] [expr {($bottom + $top) / 2}]
         via1 $point $level
@@ -803,7 +1120,7 @@ foreach name [array names device] {
         foreach net $strips offset [dict get $shape($cell) strips] {
             if {$uses($net) > 1} {
                 set point [on_grid [expr {$x + $offset}]]
-                set level [track_y [find_track [expr {$channel + 1}] $net $ring $point]]
+                set level [track_y [track_of [expr {$channel + 1}] $net $ring $point]]
                 rect metal1 [expr {$point - 0.13}] [expr {$top - 0.1}] \
                             [expr {$point + 0.13}] [expr {$level + 0.18}]
                 via1 $point $level
@@ -815,14 +1132,13 @@ foreach cell [array names shape] {
     cellname delete $cell
 }
 
-# Tracks, a power track with via1 onto its ring at both ends
+# Tracks, a power track with via1 onto its ring sides
 foreach id [array names track] {
     set y [track_y $id]
     dict with track($id) {
         rect metal2 [expr {$x1 - 0.19}] [expr {$y - $width / 2}] [expr {$x2 + 0.19}] [expr {$y + $width / 2}]
-        if {[llength $id] > 2} {
-            via1 $x1 $y
-            via1 $x2 $y
+        foreach end $ends {
+            via1 $end $y
         }
     }
 }
@@ -846,35 +1162,24 @@ foreach net [array names trunk] {
 }
 
 # Power trunks land on both horizontal sides of their own ring and run to
-# their strap, joining the power tracks of their net on the way. VDD trunks
-# stay below the top of their band, VSS trunks above its bottom.
-dict for {name xs} $power_x {
+# their strap, joining the power tracks of their net on the way
+foreach entry $power_trunks {
+    lassign $entry name x reach
     set net  [dict get $region($name) net]
     set band [dict get $region($name) band]
-    if {$net eq "VDD"} {
-        set reach [list -1 [expr {$channel_of($band,[expr {$band_rows($band) - 1}]) + 1}]]
-        set strap $vdd_y2
-    } else {
-        set reach [list $channel_of($band,0) [expr {$last_channel + 1}]]
-        set strap $vss_y1
-    }
-    foreach x $xs {
-        set x [expr {$strip_x0 + $x}]
-        set ys [list $strap]
-        foreach id [array names track] {
-            lassign $id channel track_net
-            if {$track_net eq $net && $channel >= [lindex $reach 0] && $channel <= [lindex $reach 1] &&
-                    $x >= [dict get $track($id) x1] - 0.01 && $x <= [dict get $track($id) x2] + 0.01} {
-                lappend ys {*}[crossing $x [expr {$power_w / 2}] $id]
-            }
+    set ys [list [expr {$net eq "VDD" ? $vdd_y2 : $vss_y1}]]
+    foreach id [array names track] {
+        lassign $id channel track_net
+        if {$track_net eq $net && [power_crosses $x $reach $id]} {
+            lappend ys {*}[crossing $x [expr {$power_w / 2}] $id]
         }
-        foreach y [list [expr {$band_low($band) + $tap_w / 2}] [expr {$band_high($band) - $tap_w / 2}]] {
-            ring_stack $x $y
-            lappend ys [expr {$y - 0.165}] [expr {$y + 0.165}]
-        }
-        rect metal3 [expr {$x - $power_w / 2}] [tcl::mathfunc::min {*}$ys] \
-                    [expr {$x + $power_w / 2}] [tcl::mathfunc::max {*}$ys]
     }
+    foreach y [list [expr {$band_low($band) + $tap_w / 2}] [expr {$band_high($band) - $tap_w / 2}]] {
+        ring_stack $x $y
+        lappend ys [expr {$y - 0.165}] [expr {$y + 0.165}]
+    }
+    rect metal3 [expr {$x - $power_w / 2}] [tcl::mathfunc::min {*}$ys] \
+                [expr {$x + $power_w / 2}] [tcl::mathfunc::max {*}$ys]
 }
 
 # Tap rings and wells
@@ -892,10 +1197,15 @@ foreach name [array names region] {
     }
 }
 
-# Straps with via3 to the rail buses, gate landing down to the tree root
-set strip_x1 [expr {$strip_x0 + $strip_w}]
+# Straps with via3 to the rail buses, the buses up to the top strap, and the
+# gate landing down to the tree root
 rect metal3 $strip_x0 $vdd_y1 $strip_x1 $vdd_y2
 rect metal3 $strip_x0 $vss_y1 $strip_x1 $vss_y2
+foreach bus_name {vdd_bus vss_bus} {
+    lset $bus_name 3 $vss_y2
+    lassign [set $bus_name] x0 y0 x1 y1
+    rect metal4 $x0 $array_h $x1 $y1
+}
 foreach {bus y0 y1} [list $vdd_bus $vdd_y1 $vdd_y2 $vss_bus $vss_y1 $vss_y2] {
     via_array via3 [expr {[lindex $bus 0] + 0.2}] [expr {$y0 + 0.1}] \
                    [expr {[lindex $bus 2] - 0.2}] [expr {$y1 - 0.1}]
@@ -923,12 +1233,24 @@ box values [um $x0] [um $y0] [um $x1] [um $y1]
 label gate c metal3
 port make 2
 
-# Inner nets of the control strip at the middle of their trunks
-foreach net {trig nbias pbias onb} {
-    set y [expr {([lindex $trunk_y($net) 0] + [lindex $trunk_y($net) 1]) / 2}]
-    box values [um [expr {$trunk($net) - 0.1}]] [um [expr {$y - 0.1}]] \
-               [um [expr {$trunk($net) + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c metal3
+# Probed nets of the control strip at the middle of their trunks, or of their
+# one track
+foreach net {trig nbias pbias onb clk on hold level} {
+    if {[info exists trunk($net)]} {
+        set x $trunk($net)
+        set y [expr {([lindex $trunk_y($net) 0] + [lindex $trunk_y($net) 1]) / 2}]
+        set layer metal3
+    } else {
+        set id [lsearch -inline -index 1 [array names track] $net]
+        if {$id eq {}} {
+            error "no track of $net to label"
+        }
+        set x [on_grid [expr {([dict get $track($id) x1] + [dict get $track($id) x2]) / 2}]]
+        set y [track_y $id]
+        set layer metal2
+    }
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
 }
 
 #------------------------------------------------------------------------------

@@ -9,8 +9,8 @@
 
 .subckt hubshunt VDD VSS
 xbias     VDD VSS nbias pbias   hubshunt_bias
-xdetector VDD VSS nbias trig    hubshunt_detector
-xdelay    VDD VSS trig pbias onb hubshunt_delay
+xdetector VDD VSS nbias oncopy clk trig hubshunt_detector
+xdelay    VDD VSS clk trig nbias pbias onb on oncopy hubshunt_delay
 xdriver   VDD VSS onb gate      hubshunt_driver
 xarray    VDD gate VSS          hubshunt_array
 .ends hubshunt
