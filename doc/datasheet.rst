@@ -14,29 +14,44 @@ only nfet_01v8 and pfet_01v8 and contains no poly resistor or MIM capacitor.
 
 .. code-block:: text
 
-    VDD ─┬─────────────┬───────────────┬──────────────┬─────────────┬────────
-         │             │               │              │             │
-     ┌───┴────┐ nbias ┌┴─────────┐ trig┌┴───────────┐ onb┌┴───────┐ gate┌┴───────┐
-     │  bias  ├──────►│ detector ├────►│   delay    ├───►│ driver ├────►│ array  │
-     │        ├──┐    │ RC + inv │     │ latch+hold │    │ 3 inv  │     │3000 um │
-     └───┬────┘  │    └┬─────────┘     └▲──────┬────┘    └┬───────┘     └┬───────┘
-         │       └──────────── pbias ───┘      │          │              │
-    VSS ─┴─────────────┴───────────────────────┴──────────┴──────────────┴────────
+     VDD ─┬──────────────┬───────────────────┬─────────────────┬──────────────┬─────────
+          │              │                   │                 │              │
+      ┌───┴────┐  nbias ┌┴───────────┐ trig ┌┴───────────┐ onb┌┴───────┐ gate┌┴───────┐
+      │  bias  ├──┬────►│ detector   ├─────►│   delay    ├───►│ driver ├────►│ array  │
+      │        │  │     │ RC, edge   │ clk  │ level,     │    │ 3 inv  │     │3000 um │
+      │        │  │     │ threshold  ├─────►│ latch,     │    │        │     │        │
+      │        │  │     │            │◄─────┤ hold       │    │        │     │        │
+      │        │  │     │            │oncopy│            │    │        │     │        │
+      │        ├─┐│     └┬───────────┘      └▲──▲────┬───┘    └┬───────┘     └┬───────┘
+      └───┬────┘ ││      │         nbias     │  │    │         │              │
+          │      │└──────┼───────────────────┘  │    │         │              │
+          │      └───────┼────── pbias ─────────┘    │         │              │
+     VSS ─┴──────────────┴───────────────────────────┴─────────┴──────────────┴─────────
 
 A large NMOS array (60 units of 10 fingers, 5 um by 0.15 um, 3000 um in all)
 conducts the pulse. Its gate is driven by three tapered inverters from a
 cross-coupled latch. The detector is a modified-RC network: a subthreshold
-PMOS resistor, biased from a resistorless current reference, charges a small
-MOS capacitor (node clk) with a time constant near 1 us. A fast rail edge
-leaves clk low, so the detector output trig follows the rail. Once trig passes
-the set level of about 3 V, above the highest supply, the set stack and a set
-assist pull ONB low and the driver lifts the gate to the rail. When clk has
-charged, trig falls and a pull-up mirrored from the reference charges the
-latch's hold node until the latch resets.
+PMOS resistor, biased from a resistorless current reference, charges a
+100 fF MOS capacitor (node clk), which sits at the rail in normal operation. A
+fast rail edge leaves clk behind, and trig rises once the rail stands an NMOS
+and a PMOS threshold above clk, whether the rail started from 0 V or from the
+supply. The 0.6 V ripple step stays below that threshold at every corner.
 
-A 10 ns wake never reaches the set level, so the clamp draws only its own
-charging current and releases within 0.36 us. On a slow ramp clk follows the
-rail and the latch powers up reset.
+trig sets the latch only through a set stack gated by a rail-level detector, a
+chain of three NMOS diodes mirrored against a long PMOS pull-up with
+hysteresis. The chain runs only while the rail stands above clk, so it draws
+nothing at rest. Its static onset lies above 2.35 V at every corner, so no
+wake of the domain sets the clamp, and on the HBM edge the level switches
+within a fraction of a nanosecond. Once the set stack pulls ONB low, a set
+assist completes the flip and the driver lifts the gate to the rail.
+
+While the latch is reset the hold timer samples the reference's NBIAS on a
+75 fF capacitor. An edge or the set opens the sample switches, and a mirror
+of the sampled current charges the hold node once trig falls, until xnreset
+flips the latch back. The hold therefore ends even when the reference stalls
+at a sagged rail, and a fire with the supply on lets go within a few
+microseconds. A reset pull-up brings clk back to the rail while the latch is
+reset.
 
 2. Pins
 =======

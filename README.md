@@ -9,23 +9,30 @@ reference charges a small MOS capacitor. It is written as hand-made SPICE on
 nfet_01v8 and pfet_01v8.
 
 ```
- VDD ─┬─────────────┬───────────────┬──────────────┬─────────────┬──────────
-      │             │               │              │             │
-  ┌───┴────┐ nbias ┌┴─────────┐ trig┌┴───────────┐ onb┌┴───────┐ gate┌┴───────┐
-  │  bias  ├──────►│ detector ├────►│   delay    ├───►│ driver ├────►│ array  │
-  │        ├──┐    │ RC + inv │     │ latch+hold │    │ 3 inv  │     │3000 um │
-  └───┬────┘  │    └┬─────────┘     └▲──────┬────┘    └┬───────┘     └┬───────┘
-      │       └──────────── pbias ───┘      │          │              │
- VSS ─┴─────────────┴───────────────────────┴──────────┴──────────────┴──────────
+ VDD ─┬──────────────┬───────────────────┬─────────────────┬──────────────┬─────────
+      │              │                   │                 │              │
+  ┌───┴────┐  nbias ┌┴───────────┐ trig ┌┴───────────┐ onb┌┴───────┐ gate┌┴───────┐
+  │  bias  ├──┬────►│ detector   ├─────►│   delay    ├───►│ driver ├────►│ array  │
+  │        │  │     │ RC, edge   │ clk  │ level,     │    │ 3 inv  │     │3000 um │
+  │        │  │     │ threshold  ├─────►│ latch,     │    │        │     │        │
+  │        │  │     │            │◄─────┤ hold       │    │        │     │        │
+  │        │  │     │            │oncopy│            │    │        │     │        │
+  │        ├─┐│     └┬───────────┘      └▲──▲────┬───┘    └┬───────┘     └┬───────┘
+  └───┬────┘ ││      │         nbias     │  │    │         │              │
+      │      │└──────┼───────────────────┘  │    │         │              │
+      │      └───────┼────── pbias ─────────┘    │         │              │
+ VSS ─┴──────────────┴───────────────────────────┴─────────┴──────────────┴─────────
 ```
 
-A fast rail edge leaves the detector's capacitor node clk low, so trig rises
-with the rail. Once the rail passes about 3 V, above the highest supply, the
-set stack and a set assist pull ONB low within a nanosecond and the driver
-lifts the array gate to the rail. When clk has charged, trig falls, and a PBIAS
-pull-up charges the latch's hold node until the latch resets. A 10 ns wake of
-the domain never reaches the set level, and on a slow ramp clk follows the
-rail, so the latch powers up reset.
+clk sits at the rail in normal operation. A fast rail edge leaves it behind,
+and trig rises once the rail stands an NMOS and a PMOS threshold above clk,
+from a dead rail or a powered one. trig sets the latch only through a set stack
+gated by a rail-level detector with hysteresis, whose static onset lies above
+any wake of the domain, so on the HBM edge the latch sets at about 3 V and the
+driver lifts the array gate to the rail. When clk has caught up, trig falls,
+and a mirror of the reference current, sampled before the event, charges the
+latch's hold node until the latch resets. The hold thus ends at a sagged rail
+too, and a fire with the supply on lets go within a few microseconds.
 
 ## Results
 
