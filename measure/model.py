@@ -19,6 +19,7 @@ from wake import read_record
 # Fixed shapes of the Verilog-A model, and constants
 STEP_WIDTH       = 0.05
 DEAD_RAIL        = 0.2
+LEVEL_TIME       = 20e-12
 LOG2             = math.log(2.0)
 VOLTS_PER_KELVIN = 8.617333e-5
 
@@ -26,15 +27,33 @@ VOLTS_PER_KELVIN = 8.617333e-5
 GATE_LEVELS  = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0)
 DRAIN_STOP   = 5.0
 DRIVER_RAILS = (2.5, 3.5, 4.5)
-SET_SLOPES   = (0.5e9, 2.0e9)
-SET_TOP      = 6.0
+SET_CURRENTS = (0.667, 1.333)
+HBM_RISE     = 10e-9
+HBM_DECAP    = 500e-12
+SET_EDGES    = tuple(current / (2 * HBM_RISE * HBM_DECAP) for current in SET_CURRENTS)
+SET_POWER    = 2
+SET_SPREAD   = 0.15
+SET_MISS     = 0.06
+SET_TIME_MIN = 5e-12
 STEP_UP      = 0.5
 RESET_RAIL   = 4.0
+EDGE_LIFTS   = (0.5, 2.0)
+CLK_SLOPE    = 1e6
+LEVEL_TOP    = 4.5
+LEVEL_SLOPE  = 1e6
 
 # Times of the slow run
 STEP_TIME   = 25e-6
 CLEAR_TIME  = 20e-6
 HOLD_WINDOW = (1e-6, 4e-6)
+HOLD_DROP   = 10e-6
+HOLD_STEP   = 24.2e-6
+HOLD_RAIL   = 1.1
+HOLD_DOWN   = 0.25
+SLOPE_RAIL  = 1.8
+EDGE_START  = 27e-6
+EDGE_RISE   = 3.0
+EDGE_SLOPE  = 0.5e9
 
 # HBM stimulus, as in the hbm testbench
 HBM = """bpulse 0 source i = {peak} * (time < 10n ? time / 10n : exp(-(time - 10n) / 150n))
@@ -46,7 +65,8 @@ vammeter rail vdd_ip 0"""
 PARAMETERS = ("array_k", "array_vth", "array_n", "array_alpha", "array_eta", "array_knee",
               "array_lambda", "array_theta", "array_impact", "array_field", "off_current",
               "off_power", "rail_capacitance", "clk_couple", "clk_slew", "clk_linear",
-              "trig_trip", "set_level", "set_time", "hold_slope", "hold_level", "driver_start",
+              "clk_reset", "edge_trip", "edge_body", "edge_time", "set_level", "set_hysteresis", "set_time",
+              "hold_slope", "hold_power", "hold_couple", "hold_level", "driver_start",
               "driver_delay")
 
 
@@ -184,44 +204,55 @@ def rise(x, width=STEP_WIDTH):
     return 0.5 * (1.0 + np.tanh(x / width))
 
 
-def set_rail(slope, level, time_constant):
-    """Rail at which the model's latch passes half set under a rail ramp with trig on the rail."""
+def set_rail(rate, level, time_constant, hysteresis=0.0, power=1):
+    """Rail at which the model's latch passes half set under a rail rate * t^power with
+    trig high."""
     def change(t, state):
-        rail = slope * t
-        s = state[0]
-        drive = rise(rail - level)
+        rail = rate * t ** power
+        high, s = state
         dead = rise(DEAD_RAIL - rail)
-        return [(drive * (1 - s) - (1 - drive) * dead * s + 4 * s * (1 - s) * (s - 0.5)) / time_constant]
+        return [(rise(rail - level + hysteresis * high) - high) / LEVEL_TIME,
+                (high * (1 - s) - (1 - high) * dead * s + 4 * s * (1 - s) * (s - 0.5)) / time_constant]
 
     def half(t, state):
-        return state[0] - 0.5
+        return state[1] - 0.5
     half.terminal = True
     half.direction = 1
 
-    end = (level + 20 * STEP_WIDTH) / slope + 20 * time_constant
-    solution = integrate.solve_ivp(change, (0.0, end), [0.0], events=half, method="LSODA",
-                                   rtol=1e-8, atol=1e-10, max_step=min(time_constant, STEP_WIDTH / slope) / 4)
+    reach = ((level + 20 * STEP_WIDTH) / rate) ** (1 / power)
+    end = reach + 20 * (time_constant + LEVEL_TIME)
+    slope = power * rate * end ** (power - 1)
+    step = STEP_WIDTH / slope / 2
+    solution = integrate.solve_ivp(change, (0.0, end), [0.0, 0.0], events=half, method="LSODA",
+                                   rtol=1e-8, atol=1e-10, max_step=step)
     if not len(solution.t_events[0]):
-        raise FitError(f"the model latch never sets under {slope:g} V/s")
-    return slope * solution.t_events[0][0]
+        raise FitError(f"the model latch never sets under a rail of {rate:g} t^{power}")
+    return rate * solution.t_events[0][0] ** power
 
 
-def fit_set(slopes, rails):
-    """set_level and set_time from the rail at which the latch half sets under two ramps."""
-    (slow, fast), (low, high) = slopes, rails
+def fit_set(rates, rails, hysteresis=0.0, power=1):
+    """set_level and set_time from the rail at which the latch half sets under two edges
+    rate * t^power.
+
+    A fast edge from a dead rail lifts the extracted level output partway, and the
+    latch can then set as soon as trig rises, so the faster edge may set at nearly
+    the same rail and set_time come out at its floor."""
+    (slow, fast), (low, high) = rates, rails
     if fast <= slow:
-        raise FitError("the second ramp must be the faster one")
-    if high <= low:
-        raise FitError(f"the faster ramp set at {high:.3f} V, not above the slower one's {low:.3f} V")
-    delay = (high - low) / ((fast - slow) * LOG2)
-    start = (low - slow * delay * LOG2, delay)
+        raise FitError("the second edge must be the faster one")
+    if high < low - SET_SPREAD:
+        raise FitError(f"the faster edge set at {high:.3f} V, below the slower one's {low:.3f} V")
+    slopes = [power * rate * (rail / rate) ** ((power - 1) / power) for rate, rail in zip(rates, rails)]
+    delay = max((high - low) / ((slopes[1] - slopes[0]) * LOG2), 2 * SET_TIME_MIN)
+    start = (low - slopes[0] * delay * LOG2, delay)
 
     def residual(p):
-        return [(set_rail(slow, p[0], p[1]) - low) * 10, (set_rail(fast, p[0], p[1]) - high) * 10]
+        return [(set_rail(slow, p[0], p[1], hysteresis, power) - low) * 10,
+                (set_rail(fast, p[0], p[1], hysteresis, power) - high) * 10]
 
-    result = optimize.least_squares(residual, start, bounds=((0.1, 1e-13), (10.0, 1e-8)),
-                                    x_scale=(1.0, delay))
-    if np.max(np.abs(result.fun)) > 1e-3:
+    result = optimize.least_squares(residual, start, bounds=((0.1, SET_TIME_MIN), (10.0, 1e-8)),
+                                    x_scale=(1.0, delay), diff_step=1e-4, xtol=1e-6)
+    if np.max(np.abs(result.fun)) > 10 * SET_MISS:
         raise FitError(f"set fit misses by {np.max(np.abs(result.fun)) / 10:.4f} V")
     return {"set_level": float(result.x[0]), "set_time": float(result.x[1])}
 
@@ -234,19 +265,23 @@ def recovery_time(gap_from, gap_to, slew, linear):
     return linear / slew * math.log(math.sinh(gap_from / linear) / math.sinh(gap_to / linear))
 
 
-def fit_detector(time, rail, clk, trig, step_time, step, edge=1e-9):
-    """clk_couple, clk_slew, clk_linear and trig_trip from the slow run's detector."""
-    time, rail, clk = (np.asarray(values, dtype=float) for values in (time, rail, clk))
-    before, after = step_time, step_time + edge
-    jump = value_at(time, clk, after) - value_at(time, clk, before)
-
-    # Recovery after the step, in three gaps
-    gap = rail - clk
+def recovery_times(time, gap, after):
+    """Gap levels at 80 %, 40 % and 10 % of its value just after the step, and their crossings."""
     first = value_at(time, gap, after)
     levels = (0.8 * first, 0.4 * first, 0.1 * first)
     times = [crossing(time, gap, level, "fall", after) for level in levels]
     if not times[0] < times[1] < times[2]:
         raise FitError("clk does not recover monotonically after the rail step")
+    return levels, times
+
+
+def fit_detector(time, rail, clk, step_time, step, edge=1e-9):
+    """clk_couple, clk_slew and clk_linear from a rail step with the reset pull-up off."""
+    time, rail, clk = (np.asarray(values, dtype=float) for values in (time, rail, clk))
+    before, after = step_time, step_time + edge
+    jump = value_at(time, clk, after) - value_at(time, clk, before)
+    gap = rail - clk
+    levels, times = recovery_times(time, gap, after)
 
     def residual(p):
         slew, linear = math.exp(p[0]), math.exp(p[1])
@@ -268,14 +303,68 @@ def fit_detector(time, rail, clk, trig, step_time, step, edge=1e-9):
     couple = (jump - charged) / step
     if not 0.0 <= couple < 1.0:
         raise FitError(f"clk moved {couple:.3f} of the rail step")
+    return {"clk_couple": float(couple), "clk_slew": slew, "clk_linear": linear}
 
-    # Inverter threshold where trig falls through half the rail after power-up
-    fall = crossing(time, np.asarray(trig) - 0.5 * rail, 0.0, "fall", 20e-9)
-    if fall > before:
-        raise FitError("trig did not fall before the rail step")
-    trip = value_at(time, clk, fall) / value_at(time, rail, fall)
-    return {"clk_couple": float(couple), "clk_slew": slew, "clk_linear": linear,
-            "trig_trip": float(trip)}
+
+def pulled_recovery(gap_from, gap_to, slew, linear, rate):
+    """Time for dx/dt = -slew tanh(x / linear) - rate x to take x from gap_from to gap_to."""
+    value, _ = integrate.quad(lambda x: 1.0 / (slew * math.tanh(x / linear) + rate * x),
+                              gap_to, gap_from)
+    return value
+
+
+def fit_reset(time, rail, clk, step_time, slew, linear, edge=1e-9):
+    """clk_reset, the pull-up's conductance over the clk capacitance, from the same step
+    with the latch reset, the reference part taken as fitted."""
+    time, rail, clk = (np.asarray(values, dtype=float) for values in (time, rail, clk))
+    levels, times = recovery_times(time, rail - clk, step_time + edge)
+    reference = recovery_time(levels[0], levels[2], slew, linear)
+    measured = times[2] - times[0]
+    if measured >= reference:
+        return {"clk_reset": 0.0}
+
+    def residual(p):
+        rate = math.exp(p[0])
+        return [pulled_recovery(levels[0], levels[1], slew, linear, rate) / (times[1] - times[0]) - 1,
+                pulled_recovery(levels[1], levels[2], slew, linear, rate) / (times[2] - times[1]) - 1]
+
+    start = math.log(math.log(levels[0] / levels[2]) / measured)
+    result = optimize.least_squares(residual, (start,), bounds=((start - 10,), (start + 5,)))
+    if np.max(np.abs(result.fun)) > 0.1:
+        raise FitError(f"clk recovery with the pull-up is not fitted within 10 % "
+                       f"({np.max(np.abs(result.fun)):.3f})")
+    return {"clk_reset": math.exp(result.x[0])}
+
+
+def fit_edge(clk_low, gap_low, clk_high, gap_high):
+    """edge_trip and edge_body from the rail-to-clk gap at which trig rises at two clk levels."""
+    if not clk_high - clk_low > 0.5:
+        raise FitError(f"the edge runs crossed at clk {clk_low:.3f} V and {clk_high:.3f} V, too close")
+    body = (gap_high - gap_low) / (clk_high - clk_low)
+    if not 0.0 <= body < 1.0:
+        raise FitError(f"the edge threshold moves {body:.3f} V per volt of clk")
+    trip = gap_low - body * clk_low
+    if trip <= 0:
+        raise FitError(f"the edge threshold at clk = 0 is {trip:.3f} V")
+    return {"edge_trip": float(trip), "edge_body": float(body)}
+
+
+def fit_edge_time(time, rail, clk, trig, trip, body, start):
+    """edge_time, the lag from the rail-to-clk gap passing the fitted threshold on a fast
+    edge to trig passing half the rail, taken as ln 2 of a first-order lag."""
+    time, rail, clk = (np.asarray(values, dtype=float) for values in (time, rail, clk))
+    passed = crossing(time, rail - clk - trip - body * clk, 0.0, "rise", start)
+    fired = crossing(time, np.asarray(trig, dtype=float) - 0.5 * rail, 0.0, "rise", start)
+    if fired <= passed:
+        raise FitError(f"trig rose {1e9 * (passed - fired):.3f} ns before the gap passed the threshold")
+    return {"edge_time": (fired - passed) / LOG2}
+
+
+def fit_level(rail_up, rail_down):
+    """set_hysteresis from the rails at which level rises and falls on a slow ramp."""
+    if rail_down > rail_up:
+        raise FitError(f"level fell at {rail_down:.3f} V, above its rise at {rail_up:.3f} V")
+    return {"set_hysteresis": float(rail_up - rail_down)}
 
 
 #------------------------------------------------------------------------------
@@ -289,6 +378,24 @@ def fit_hold_slope(time, hold, start, window=HOLD_WINDOW):
     if slope <= 0:
         raise FitError(f"hold does not charge ({slope:g} V/s)")
     return slope
+
+
+def fit_hold(slope, slope_low, supply, rail_low=HOLD_RAIL):
+    """hold_slope at 1.8 V and hold_power from the slopes at the supply and at a low rail.
+    A slope that does not fall with the rail is taken as constant."""
+    power = max(0.0, math.log(slope / slope_low) / math.log(supply / rail_low))
+    return {"hold_slope": slope * (SLOPE_RAIL / supply) ** power, "hold_power": power}
+
+
+def fit_hold_couple(time, hold, step_time, step, edge=1e-9):
+    """Share of a falling rail step that reaches hold, with hold kept above VSS."""
+    before, after = value_at(time, hold, step_time), value_at(time, hold, step_time + edge)
+    if after < -0.2:
+        raise FitError(f"hold fell to {after:.3f} V in the rail step, too near the drain junction")
+    couple = (before - after) / step
+    if not 0.0 <= couple < 1.0:
+        raise FitError(f"hold moved {couple:.3f} of the rail step")
+    return {"hold_couple": float(couple)}
 
 
 #------------------------------------------------------------------------------
@@ -340,7 +447,7 @@ def array_points(folder):
 
 
 EDGE_COLUMNS = ("time", *(f"gate{number}" for number in range(len(DRIVER_RAILS))),
-                *(f"{name}{number}" for number in range(len(SET_SLOPES))
+                *(f"{name}{number}" for number in range(len(SET_EDGES))
                   for name in ("rail", "onb", "supply")))
 
 
@@ -350,20 +457,26 @@ def edges_deck():
         circuit += [f"vrd{number} rd{number} 0 dc {rail}", f"xd{number} rd{number} 0 hubshunt",
                     f"vonb{number} xd{number}.onb 0 pwl(0 {rail} 1n {rail} 1.02n 0)"]
         lets += [f"let gate{number} = v(xd{number}.gate)"]
-    for number, slope in enumerate(SET_SLOPES):
-        circuit += [f"vrs{number} rs{number} 0 pwl(0 0 {SET_TOP / slope:.6g} {SET_TOP})",
-                    f"xs{number} rs{number} 0 hubshunt"]
+    # The set edges are the HBM pulse's own rising edge into its capacitor. A
+    # voltage ramp from 0 V at the HBM's rate sets the extracted latch near
+    # 2.3 V, because the level output follows a fast edge partway, and the HBM
+    # edge does not.
+    for number, current in enumerate(SET_CURRENTS):
+        circuit += [f"bs{number} 0 rs{number} i = {current} * min(time / {HBM_RISE:.6g}, 1)",
+                    f"cs{number} rs{number} 0 {HBM_DECAP:.6g}",
+                    f"vrs{number} rs{number} rc{number} 0",
+                    f"xs{number} rc{number} 0 hubshunt"]
         lets += [f"let rail{number} = v(rs{number})", f"let onb{number} = v(xs{number}.onb)",
-                 f"let supply{number} = -i(vrs{number})"]
-    stop = SET_TOP / min(SET_SLOPES) + 1e-9
+                 f"let supply{number} = i(vrs{number})"]
+    stop = HBM_RISE + 2e-9
     return "\n".join(circuit + [".option trtol=1", ".control", f"tran 2p {stop:.6g} 0 5p", *lets,
                                 "set wr_singlescale", "set wr_vecnames",
                                 f"wrdata edges.dat {' '.join(EDGE_COLUMNS[1:])}", ".endc"])
 
 
 def edge_figures(table):
-    """Driver start and delay at each rail, the rail at half set under each ramp, and the
-    clamp's rail capacitance, from the charging current of the ramps between 1 V and 2 V."""
+    """Driver start and delay at each rail, the rail at half set under each edge, and the
+    clamp's rail capacitance, from the charging current of the edges between 1 V and 2 V."""
     time = table["time"]
     starts, delays = [], []
     for number, rail in enumerate(DRIVER_RAILS):
@@ -371,15 +484,17 @@ def edge_figures(table):
         starts.append(crossing(time, gate, 0.1 * rail, "rise", 1.0e-9) - 1.01e-9)
         delays.append(crossing(time, gate, 0.5 * rail, "rise", 1.0e-9) - 1.01e-9)
     rails = []
-    for number in range(len(SET_SLOPES)):
+    for number in range(len(SET_EDGES)):
         at = crossing(time, table[f"onb{number}"] - 0.5 * table[f"rail{number}"], 0.0, "fall", 0.2e-9)
         rails.append(value_at(time, table[f"rail{number}"], at))
     capacitances = []
-    for number, slope in enumerate(SET_SLOPES):
-        inside = (table[f"rail{number}"] >= 1.0) & (table[f"rail{number}"] <= 2.0)
+    for number in range(len(SET_EDGES)):
+        rail = table[f"rail{number}"]
+        inside = (rail >= 1.0) & (rail <= 2.0) & (time < crossing(time, rail, 2.0, "rise"))
         if np.count_nonzero(inside) < 5:
-            raise FitError(f"fewer than 5 samples of ramp {number} between 1 V and 2 V")
-        capacitances.append(float(np.mean(table[f"supply{number}"][inside])) / slope)
+            raise FitError(f"fewer than 5 samples of edge {number} between 1 V and 2 V")
+        charge = integrate.trapezoid(table[f"supply{number}"][inside], time[inside])
+        capacitances.append(float(charge / (rail[inside][-1] - rail[inside][0])))
     if min(capacitances) <= 0:
         raise FitError(f"the ramps drew {capacitances} F, not a positive charge")
     return starts, delays, rails, float(np.mean(capacitances))
@@ -411,40 +526,128 @@ def reset_level(table):
     return value_at(time, table["hold"], at)
 
 
-SLOW_COLUMNS = ("time", "rail", "clk", "trig", "hold")
+THRESHOLD_COLUMNS = ("time", "rail0", "clk0", "trig0", "rail1", "clk1", "trig1", "raill", "level")
 
 
-def slow_deck(clk, hold):
-    """Detector after power-up and a rail step, and in a second clamp the hold node
-    after a trig pulse that clears it, with the rail steady at the supply."""
+def threshold_deck(level):
+    """Edge threshold at two rails above the supply with clk forced down from the rail,
+    and the level detector under a slow rail ramp up and back with clk held low. ONB is
+    held at the rail in each clamp, so no latch sets and the array stays off."""
+    clk_start = 1e-6
+    circuit = []
+    for number, lift in enumerate(EDGE_LIFTS):
+        rail = f"{{vdd + {lift}}}"
+        end = clk_start + (1.98 + lift) / CLK_SLOPE
+        circuit += [f"vre{number} re{number} 0 pwl(0 0 10n {rail})",
+                    f"xe{number} re{number} 0 hubshunt",
+                    f"vce{number} xe{number}.clk 0 pwl(0 0 10n {rail} {clk_start:.6g} {rail} {end:.6g} 0)",
+                    f"vne{number} xe{number}.onb 0 pwl(0 0 10n {rail})"]
+    top = clk_start + (LEVEL_TOP - 1.62) / LEVEL_SLOPE
+    back = top + (LEVEL_TOP - 1.62) / LEVEL_SLOPE
+    circuit += [f"vrl rl 0 pwl(0 0 10n {{vdd}} {clk_start:.6g} {{vdd}} "
+                f"{{{clk_start:.6g} + ({LEVEL_TOP} - vdd) / {LEVEL_SLOPE:.6g}}} {LEVEL_TOP} "
+                f"{{{clk_start:.6g} + 2 * ({LEVEL_TOP} - vdd) / {LEVEL_SLOPE:.6g}}} {{vdd}})",
+                "xl rl 0 hubshunt", "vcl xl.clk 0 dc 0", "vnl xl.onb 0 pwl(0 0 10n {vdd})"]
+    stop = max(clk_start + (1.98 + max(EDGE_LIFTS)) / CLK_SLOPE, back) + 0.2e-6
+    lets = ["let rail0 = v(re0)", "let clk0 = v(xe0.clk)", "let trig0 = v(xe0.trig)",
+            "let rail1 = v(re1)", "let clk1 = v(xe1.clk)", "let trig1 = v(xe1.trig)",
+            "let raill = v(rl)", f"let level = v(xl.{level})"]
+    return "\n".join(circuit + [".control", f"tran 2n {stop:.6g} 0 5n", *lets,
+                                "set wr_singlescale", "set wr_vecnames",
+                                f"wrdata thresholds.dat {' '.join(THRESHOLD_COLUMNS[1:])}", ".endc"])
+
+
+def threshold_figures(table):
+    """Rail-to-clk gap and clk where trig rises in each edge clamp, and the rails at which
+    level rises and falls."""
+    time = table["time"]
+    edges = []
+    for number in range(2):
+        rail, clk = table[f"rail{number}"], table[f"clk{number}"]
+        at = crossing(time, table[f"trig{number}"] - 0.5 * rail, 0.0, "rise", 0.5e-6)
+        if value_at(time, clk, at) < 0.05:
+            raise FitError(f"trig of edge clamp {number} rose only with clk at VSS")
+        edges += [value_at(time, clk, at), value_at(time, rail - clk, at)]
+    rail, level = table["raill"], table["level"]
+    up = crossing(time, level - 0.5 * rail, 0.0, "rise", 0.5e-6)
+    down = crossing(time, level - 0.5 * rail, 0.0, "fall", up)
+    return edges, value_at(time, rail, up), value_at(time, rail, down)
+
+
+SLOW_COLUMNS = ("time", "rail", "clk", "clkref", "clkedge", "trig", "hold", "raillow", "holdlow")
+
+
+def slow_deck(hold):
+    """Detector after power-up and a rail step, once as it is and once with the latch held
+    set (ON and ONB at the rail), so the reset pull-up is off. A third clamp on the same
+    rail has clk held at the rail as it was before the fast edge at EDGE_START, and ONB
+    held at the rail, for the lag of trig. A fourth clamp gives the hold node after a
+    trig pulse that clears it, with the rail steady at the supply, and a fifth repeats
+    that with its rail lowered to HOLD_RAIL after the reference has started, then steps
+    the rail down for the share that reaches hold."""
     up = STEP_TIME + 1e-9
     stop = max(STEP_TIME, CLEAR_TIME + 31e-9) + HOLD_WINDOW[1] + 2e-6
     trig = (f"{CLEAR_TIME:.6g} 0 {CLEAR_TIME + 1e-9:.6g} {{vdd}} {CLEAR_TIME + 30e-9:.6g} {{vdd}} "
             f"{CLEAR_TIME + 31e-9:.6g} 0")
-    return f"""vrail rail 0 pwl(0 0 10n {{vdd}} {STEP_TIME:.6g} {{vdd}} {up:.6g} {{vdd + {STEP_UP}}})
+    top = EDGE_START + EDGE_RISE / EDGE_SLOPE
+    held = f"pwl(0 0 10n {{vdd}} {STEP_TIME:.6g} {{vdd}} {up:.6g} {{vdd + {STEP_UP}}})"
+    rail = held[:-1] + f" {EDGE_START:.6g} {{vdd + {STEP_UP}}} {top:.6g} {{vdd + {STEP_UP + EDGE_RISE}}})"
+    low = (f"pwl(0 0 10n {{vdd}} {HOLD_DROP:.6g} {{vdd}} {HOLD_DROP + 1e-6:.6g} {HOLD_RAIL} "
+           f"{HOLD_STEP:.6g} {HOLD_RAIL} {HOLD_STEP + 1e-9:.6g} {HOLD_RAIL - HOLD_DOWN})")
+    trig_low = trig.replace("{vdd}", str(HOLD_RAIL))
+    # The pulse trains put a breakpoint every nanosecond for 200 ns after the
+    # step, because the reset pull-up recovers clk within tens of nanoseconds,
+    # and every 0.1 ns over the fast edge and the 34 ns after it.
+    return f"""vrail rail 0 {rail}
 xdet rail 0 hubshunt
+xref rail 0 hubshunt
+von xref.on 0 {rail}
+vonb xref.onb 0 {rail}
+xedge rail 0 hubshunt
+vclke xedge.clk 0 {held}
+vonbe xedge.onb 0 {rail}
 vrailh railh 0 pwl(0 0 10n {{vdd}})
 xhold railh 0 hubshunt
 vtrig xhold.trig 0 pwl(0 0 {trig})
+vraill raill 0 {low}
+xholdl raill 0 hubshunt
+vtrigl xholdl.trig 0 pwl(0 0 {trig_low})
+vstep step 0 pulse(0 1 {STEP_TIME:.6g} 1n 1n 1n 4n 50)
+rstep step 0 1k
+vedge edge 0 pulse(0 1 {EDGE_START:.6g} 0.1n 0.1n 0.1n 0.4n 100)
+redge edge 0 1k
 .control
 tran 10n {stop:.6g} 0 100n
 let rail = v(rail)
-let clk = v(xdet.{clk})
-let trig = v(xdet.trig)
+let clk = v(xdet.clk)
+let clkref = v(xref.clk)
+let clkedge = v(xedge.clk)
+let trig = v(xedge.trig)
 let hold = v(xhold.{hold})
+let raillow = v(raill)
+let holdlow = v(xholdl.{hold})
 set wr_singlescale
 set wr_vecnames
 wrdata slow.dat {' '.join(SLOW_COLUMNS[1:])}
 .endc"""
 
 
-def slow_figures(table):
-    """Detector parameters, and the hold slope after the trig pulse."""
+def slow_figures(table, supply, trip, body):
+    """Detector parameters, and the hold timer's slopes after the trig pulse and its share
+    of a rail step."""
     time = table["time"]
-    detector = fit_detector(time, table["rail"], table["clk"], table["trig"], STEP_TIME, STEP_UP)
-    if abs(value_at(time, table["hold"], CLEAR_TIME + 30e-9)) > 0.05:
-        raise FitError("the trig pulse did not clear hold in the slow run")
-    return detector, fit_hold_slope(time, table["hold"], CLEAR_TIME + 31e-9)
+    detector = fit_detector(time, table["rail"], table["clkref"], STEP_TIME, STEP_UP)
+    detector |= fit_reset(time, table["rail"], table["clk"], STEP_TIME, detector["clk_slew"],
+                          detector["clk_linear"])
+    detector |= fit_edge_time(time, table["rail"], table["clkedge"], table["trig"], trip, body,
+                              EDGE_START)
+    for name in ("hold", "holdlow"):
+        if abs(value_at(time, table[name], CLEAR_TIME + 30e-9)) > 0.05:
+            raise FitError(f"the trig pulse did not clear {name} in the slow run")
+    slopes = [fit_hold_slope(time, table[name], CLEAR_TIME + 31e-9) for name in ("hold", "holdlow")]
+    hold = fit_hold(*slopes, supply)
+    hold |= fit_hold_couple(time, table["holdlow"], HOLD_STEP, HOLD_DOWN)
+    return detector, hold, slopes
 
 
 def hbm_deck(peak, clamp, gate, name):
@@ -478,9 +681,13 @@ class Bench:
         if not found:
             raise FitError(f"{header} sets no temperature")
         self.thermal = VOLTS_PER_KELVIN * (float(found[1]) + 273.15)
+        found = re.search(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())
+        if not found:
+            raise FitError(f"{header} sets no supply")
+        self.supply = float(found[1])
         flat = re.search(r"\bxdelay_hold\b", text)
         self.hold = "xdelay_hold" if flat else "xdelay.hold"
-        self.clk = "xdetector_clk" if flat else "xdetector.clk"
+        self.level = "xdelay_level" if flat else "xdelay.level"
 
     def run(self, name, body, devices=True):
         deck = self.folder / f"{name}.sp"
@@ -517,9 +724,13 @@ class Bench:
         self.run("reset", RESET_DECK.format(rail=RESET_RAIL, hold=self.hold))
         return reset_level(self.record("reset.dat", RESET_COLUMNS))
 
-    def slow(self):
-        self.run("slow", slow_deck(self.clk, self.hold))
-        return slow_figures(self.record("slow.dat", SLOW_COLUMNS))
+    def thresholds(self):
+        self.run("thresholds", threshold_deck(self.level))
+        return threshold_figures(self.record("thresholds.dat", THRESHOLD_COLUMNS))
+
+    def slow(self, trip, body):
+        self.run("slow", slow_deck(self.hold))
+        return slow_figures(self.record("slow.dat", SLOW_COLUMNS), self.supply, trip, body)
 
     def hbm(self, peak, parameters=None):
         """Peak rail over the first microsecond, on the transistors or, with parameters, the model."""
@@ -543,44 +754,62 @@ def fit(bench):
     parameters, worst = fit_array(gate, rail, current, bench.thermal)
     starts, delays, set_rails, parameters["rail_capacitance"] = bench.edges()
     parameters |= fit_driver(starts, delays)
-    parameters |= fit_set(SET_SLOPES, set_rails)
+    edges, level_up, level_down = bench.thresholds()
+    parameters |= fit_edge(*edges)
+    parameters |= fit_level(level_up, level_down)
+    parameters |= fit_set(SET_EDGES, set_rails, parameters["set_hysteresis"], SET_POWER)
     parameters["hold_level"] = bench.reset()
-    detector, parameters["hold_slope"] = bench.slow()
-    parameters |= detector
-    return parameters, worst, delays, set_rails
+    detector, hold, slopes = bench.slow(parameters["edge_trip"], parameters["edge_body"])
+    parameters |= detector | hold
+    levels = {"edges": edges, "level_up": level_up, "level_down": level_down, "slopes": slopes}
+    return parameters, worst, delays, set_rails, levels
 
 
-def report(parameters, worst, delays, set_rails, transistors, model):
+def report(parameters, worst, delays, set_rails, levels, transistors, model):
     figures = {
-        "array_k_a":             parameters["array_k"],
-        "array_vth_v":           parameters["array_vth"],
-        "array_n":               parameters["array_n"],
-        "array_alpha":           parameters["array_alpha"],
-        "array_eta":             parameters["array_eta"],
-        "array_knee":            parameters["array_knee"],
-        "array_lambda_per_v":    parameters["array_lambda"],
-        "array_theta_per_v":     parameters["array_theta"],
-        "array_impact":          parameters["array_impact"],
-        "array_field_v":         parameters["array_field"],
-        "off_current_na":        parameters["off_current"] * 1e9,
-        "off_power":             parameters["off_power"],
-        "array_fit_worst_pct":   100 * (math.exp(worst) - 1),
-        "rail_capacitance_pf":   parameters["rail_capacitance"] * 1e12,
-        "clk_couple":            parameters["clk_couple"],
-        "clk_slew_v_per_us":     parameters["clk_slew"] * 1e-6,
-        "clk_linear_mv":         parameters["clk_linear"] * 1e3,
-        "trig_trip":             parameters["trig_trip"],
-        "set_rail_slow_v":       set_rails[0],
-        "set_rail_fast_v":       set_rails[1],
-        "set_level_v":           parameters["set_level"],
-        "set_time_ns":           parameters["set_time"] * 1e9,
-        "hold_slope_v_per_us":   parameters["hold_slope"] * 1e-6,
-        "hold_level_v":          parameters["hold_level"],
-        "driver_delay_ns":       parameters["driver_delay"] * 1e9,
-        "driver_start_ns":       parameters["driver_start"] * 1e9,
-        "transistor_peak_rail_v": transistors,
-        "model_peak_rail_v":     model,
-        "peak_error_pct":        peak_error_pct(model, transistors),
+        "array_k_a":                   parameters["array_k"],
+        "array_vth_v":                 parameters["array_vth"],
+        "array_n":                     parameters["array_n"],
+        "array_alpha":                 parameters["array_alpha"],
+        "array_eta":                   parameters["array_eta"],
+        "array_knee":                  parameters["array_knee"],
+        "array_lambda_per_v":          parameters["array_lambda"],
+        "array_theta_per_v":           parameters["array_theta"],
+        "array_impact":                parameters["array_impact"],
+        "array_field_v":               parameters["array_field"],
+        "off_current_na":              parameters["off_current"] * 1e9,
+        "off_power":                   parameters["off_power"],
+        "array_fit_worst_pct":         100 * (math.exp(worst) - 1),
+        "rail_capacitance_pf":         parameters["rail_capacitance"] * 1e12,
+        "clk_couple":                  parameters["clk_couple"],
+        "clk_slew_v_per_us":           parameters["clk_slew"] * 1e-6,
+        "clk_linear_mv":               parameters["clk_linear"] * 1e3,
+        "clk_reset_per_us":            parameters["clk_reset"] * 1e-6,
+        "edge_clk_low_v":              levels["edges"][0],
+        "edge_gap_low_v":              levels["edges"][1],
+        "edge_clk_high_v":             levels["edges"][2],
+        "edge_gap_high_v":             levels["edges"][3],
+        "edge_trip_v":                 parameters["edge_trip"],
+        "edge_body":                   parameters["edge_body"],
+        "edge_time_ns":                parameters["edge_time"] * 1e9,
+        "level_up_v":                  levels["level_up"],
+        "level_down_v":                levels["level_down"],
+        "set_rail_slow_v":             set_rails[0],
+        "set_rail_fast_v":             set_rails[1],
+        "set_level_v":                 parameters["set_level"],
+        "set_hysteresis_v":            parameters["set_hysteresis"],
+        "set_time_ns":                 parameters["set_time"] * 1e9,
+        "hold_slope_supply_v_per_us":  levels["slopes"][0] * 1e-6,
+        "hold_slope_low_v_per_us":     levels["slopes"][1] * 1e-6,
+        "hold_slope_v_per_us":         parameters["hold_slope"] * 1e-6,
+        "hold_power":                  parameters["hold_power"],
+        "hold_couple":                 parameters["hold_couple"],
+        "hold_level_v":                parameters["hold_level"],
+        "driver_delay_ns":             parameters["driver_delay"] * 1e9,
+        "driver_start_ns":             parameters["driver_start"] * 1e9,
+        "transistor_peak_rail_v":      transistors,
+        "model_peak_rail_v":           model,
+        "peak_error_pct":              peak_error_pct(model, transistors),
     }
     for rail, delay in zip(DRIVER_RAILS, delays):
         figures[f"driver_delay_{int(rail * 10)}_ps"] = delay * 1e12
@@ -601,14 +830,14 @@ def main(arguments=None):
         return 2
     try:
         bench = Bench(folder, header, netlist)
-        parameters, worst, delays, set_rails = fit(bench)
+        parameters, worst, delays, set_rails, levels = fit(bench)
         transistors = bench.hbm(options.peak)
         model = bench.hbm(options.peak, parameters)
     except (FitError, ValueError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     (Path(folder) / "hubshunt_clamp.model").write_text(model_card(parameters) + "\n")
-    for name, value in report(parameters, worst, delays, set_rails, transistors, model).items():
+    for name, value in report(parameters, worst, delays, set_rails, levels, transistors, model).items():
         print(f"{name} = {value:.6g}")
     return 0
 

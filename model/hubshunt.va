@@ -6,13 +6,14 @@
 
 // Continuous in time throughout: OpenVAF compiles cross, timer, transition,
 // idtmod and absdelay but simulates them wrongly. The internal states (clk,
-// latch, hold, the driver stages and gate) are node voltages on a 1 pF
-// capacitance, and latch runs from 0 (reset) to 1 (set).
+// sense, level, latch, hold, the driver stages and gate) are node voltages on
+// a 1 pF capacitance, and sense, level and latch run from 0 (low, reset) to 1
+// (high, set).
 
 module hubshunt_model(vdd, vss);
     inout vdd, vss;
     electrical vdd, vss;
-    electrical clk, latch, hold, stage1, stage2, gate;
+    electrical clk, sense, level, latch, hold, stage1, stage2, gate;
 
     //--------------------------------------------------------------------------
     // Parameters
@@ -38,18 +39,32 @@ module hubshunt_model(vdd, vss);
     // Rail capacitance of the clamp itself
     parameter real rail_capacitance = 5e-12 from [0:inf); // F
 
-    // Detector, clk = rail edge share plus reference current into its capacitance
+    // Detector, clk = rail edge share plus reference current into its
+    // capacitance and, while the latch is reset, the pull-up's conductance.
+    // trig rises once the rail stands edge_trip above clk, plus edge_body of
+    // clk for the body effect of the NMOS diode, after a lag of edge_time when
+    // clk stands high.
     parameter real clk_couple   = 0.25   from [0:1);
     parameter real clk_slew     = 1e5    from (0:inf);    // V/s
     parameter real clk_linear   = 0.05   from (0:inf);    // V
-    parameter real trig_trip    = 0.5    from (0:1);      // of the rail
+    parameter real clk_reset    = 1e5    from [0:inf);    // 1/s
+    parameter real edge_trip    = 1.1    from (0:inf);    // V
+    parameter real edge_body    = 0.1    from [0:1);      // V/V
+    parameter real edge_time    = 1e-9   from (0:inf);    // s
+
+    // Level detector, high above set_level on a rising rail and low again
+    // set_hysteresis below it
+    parameter real set_level      = 3.0    from (0:inf);  // V
+    parameter real set_hysteresis = 0.1    from [0:inf);  // V
 
     // Latch
-    parameter real set_level    = 3.0    from (0:inf);    // V on trig
     parameter real set_time     = 0.2e-9 from (0:inf);    // s
 
-    // Hold timer
+    // Hold timer, its slope at 1.8 V and its power of the rail, and the share
+    // of a rail edge that its capacitor to the rail passes on
     parameter real hold_slope   = 3e4    from (0:inf);    // V/s
+    parameter real hold_power   = 1.0    from [0:20);
+    parameter real hold_couple  = 0.2    from [0:1);
     parameter real hold_level   = 0.6    from (0:inf);    // V
 
     // Driver, delays from half set to 10 % and to half gate
@@ -63,7 +78,11 @@ module hubshunt_model(vdd, vss);
     // state nodes' capacitance.
     localparam real step_width = 0.05;
     localparam real hold_width = 0.02;
-    localparam real clear_time = 1e-9;
+    localparam real clear_time = 0.2e-9;
+    localparam real junction   = 0.45;
+    localparam real clk_high   = 1.0;
+    localparam real lag_floor  = 10e-12;
+    localparam real level_time = 20e-12;
     localparam real cnode      = 1e-12;
     localparam real dead_rail  = 0.2;
 
@@ -98,22 +117,38 @@ module hubshunt_model(vdd, vss);
         end
     endfunction
 
-    real rail, trig, state, set, reset, dead, clear, tau_output, tau_stage, current;
+    real rail, lag, trig, high, state, set, reset, dead, clear, tau_output, tau_stage, current;
 
     analog begin
         rail  = V(vdd, vss);
+        high  = V(level, vss);
         state = V(latch, vss);
 
         // Detector
         I(clk, vss) <+ cnode * (ddt(V(clk, vss)) - clk_couple * ddt(rail)
-                        - clk_slew * tanh(V(vdd, clk) / clk_linear));
-        trig = rail * (1 - rise(V(clk, vss) - trig_trip * rail, step_width));
+                        - clk_slew * tanh(V(vdd, clk) / clk_linear)
+                        - clk_reset * (1 - state) * V(vdd, clk));
+        // The lag applies only with clk high, as on a powered rail, where the
+        // sink holds sense at VSS. On an unpowered rail the edge itself
+        // precharges sense and trig follows the threshold within 0.2 ns.
+        lag = max(edge_time * rise(V(clk, vss) - clk_high, 2 * step_width), lag_floor);
+        I(sense, vss) <+ cnode * (ddt(V(sense, vss))
+                          - (rise(V(vdd, clk) - edge_trip - edge_body * V(clk, vss), step_width)
+                             - V(sense, vss)) / lag);
+        trig = rail * V(sense, vss);
+
+        // Level detector
+        // Its own 20 ps lag keeps the hysteresis a state. The set fit
+        // integrates the same lag, so set_time takes only the rest.
+        I(level, vss) <+ cnode * (ddt(high)
+                          - (rise(rail - set_level + set_hysteresis * high, step_width) - high)
+                            / level_time);
 
         // Latch
         // A dead rail resets the latch, as the transistor latch powers up
         // reset, which also leaves the start point one solution. The level
         // is low because the transistor latch holds down to a 0.33 V rail.
-        set   = rise(trig - set_level, step_width);
+        set   = V(sense, vss) * high;
         reset = rise(V(hold, vss) - hold_level, hold_width);
         dead  = rise(dead_rail - rail, step_width);
         I(latch, vss) <+ cnode * (ddt(state)
@@ -121,10 +156,14 @@ module hubshunt_model(vdd, vss);
                              + 4 * state * (1 - state) * (state - 0.5)) / set_time);
 
         // Hold timer
+        // A falling rail pulls hold below VSS until the drain junction of the
+        // clear device conducts, at a fixed 0.45 V.
         clear = rise(trig - 0.6, step_width);
-        I(hold, vss) <+ cnode * (ddt(V(hold, vss))
-                         - hold_slope * tanh(V(vdd, hold) / clk_linear)
-                         + clear * V(hold, vss) / clear_time);
+        I(hold, vss) <+ cnode * (ddt(V(hold, vss)) - hold_couple * ddt(rail)
+                         - hold_slope * pow(max(rail, 0.01) / 1.8, hold_power)
+                           * tanh(V(vdd, hold) / clk_linear)
+                         + clear * V(hold, vss) / clear_time
+                         - softplus(-junction - V(hold, vss), 0.5 * hold_width) / clear_time);
 
         // Driver
         // Each inverter switches at half rail and then slews as a first-order

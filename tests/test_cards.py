@@ -23,9 +23,10 @@ RUN_NAME = "signoff run signoff/hubshunt.toml --release"
 KNOWN = dict(array_k=1.93, array_vth=0.77, array_n=1.23, array_alpha=1.38, array_eta=0.0162,
              array_knee=0.0279, array_lambda=0.226, array_theta=0.985, array_impact=1335.81,
              array_field=44.1, off_current=1.49439e-7, off_power=2.73, rail_capacitance=3.37e-12,
-             clk_couple=0.164, clk_slew=4.41e6, clk_linear=0.133166, trig_trip=0.494,
-             set_level=2.88, set_time=2.71184e-10, hold_slope=2.28e5, hold_level=0.772,
-             driver_start=4.69e-10, driver_delay=6e-10)
+             clk_couple=0.164, clk_slew=4.41e6, clk_linear=0.133166, clk_reset=4.769e7,
+             edge_trip=1.384, edge_body=0.0245, edge_time=1.777e-9, set_level=2.88,
+             set_hysteresis=0.0662, set_time=2.71184e-10, hold_slope=2.28e5, hold_power=0.971,
+             hold_couple=0.846, hold_level=0.772, driver_start=4.69e-10, driver_delay=6e-10)
 
 # Each corner gets its own set level, so a card holding another corner's
 # values is caught.

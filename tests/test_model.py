@@ -130,25 +130,44 @@ def test_set_rail_is_later_on_a_faster_ramp():
     assert slower / (fast - slow) == pytest.approx(2.0, rel=0.1)
 
 
+def hbm_rails(level, time_constant, hysteresis=0.0):
+    return [model.set_rail(rate, level, time_constant, hysteresis, model.SET_POWER)
+            for rate in model.SET_EDGES]
+
+
 def test_fit_set_known_answer():
-    rails = [model.set_rail(slope, 2.9, 0.27e-9) for slope in model.SET_SLOPES]
-    fitted = model.fit_set(model.SET_SLOPES, rails)
+    rails = hbm_rails(2.9, 0.27e-9, 0.07)
+    fitted = model.fit_set(model.SET_EDGES, rails, 0.07, model.SET_POWER)
     assert fitted["set_level"] == pytest.approx(2.9, abs=0.005)
     assert fitted["set_time"] == pytest.approx(0.27e-9, rel=0.02)
 
 
+def test_fit_set_linear_ramps():
+    slopes = (0.5e9, 2.0e9)
+    rails = [model.set_rail(slope, 2.9, 0.27e-9) for slope in slopes]
+    fitted = model.fit_set(slopes, rails)
+    assert fitted["set_level"] == pytest.approx(2.9, abs=0.005)
+    assert fitted["set_time"] == pytest.approx(0.27e-9, rel=0.02)
+
+
+def test_fit_set_equal_rails_take_the_floor():
+    fitted = model.fit_set(model.SET_EDGES, [2.2, 2.2], 0.0, model.SET_POWER)
+    assert fitted["set_time"] < 0.02e-9
+    assert fitted["set_level"] == pytest.approx(2.2, abs=0.03)
+
+
 def test_fit_set_swapped_order_fails():
-    rails = [model.set_rail(slope, 2.9, 0.27e-9) for slope in model.SET_SLOPES]
+    rails = hbm_rails(2.9, 0.54e-9)
     with pytest.raises(model.FitError):
-        model.fit_set(model.SET_SLOPES, rails[::-1])
+        model.fit_set(model.SET_EDGES, rails[::-1], 0.0, model.SET_POWER)
     with pytest.raises(model.FitError):
-        model.fit_set(model.SET_SLOPES[::-1], rails)
+        model.fit_set(model.SET_EDGES[::-1], rails, 0.0, model.SET_POWER)
 
 
 #------------------------------------------------------------------------------
 # Detector and hold timer
 #------------------------------------------------------------------------------
-def detector_record(couple, slew, linear, trip, step=model.STEP_UP):
+def detector_record(couple, slew, linear, rate=0.0, step=model.STEP_UP):
     # Samples on the corners of the step, as ngspice puts breakpoints there
     edge = np.linspace(model.STEP_TIME, model.STEP_TIME + 1e-9, 11)
     time = np.union1d(np.concatenate([np.linspace(0.0, 20e-9, 41), np.linspace(20e-9, 24.9e-6, 2000),
@@ -161,30 +180,83 @@ def detector_record(couple, slew, linear, trip, step=model.STEP_UP):
         change = time[index] - time[index - 1]
         gap = rail[index - 1] - clk[index - 1]
         clk[index] = (clk[index - 1] + couple * (rail[index] - rail[index - 1])
-                      + change * slew * math.tanh(gap / linear))
-    trig = rail * (1 - model.rise(clk - trip * rail, 0.01))
-    return time, rail, clk, trig
+                      + change * (slew * math.tanh(gap / linear) + rate * gap))
+    return time, rail, clk
 
 
 def test_fit_detector_known_answer():
-    time, rail, clk, trig = detector_record(0.2, 4e6, 0.12, 0.5)
-    fitted = model.fit_detector(time, rail, clk, trig, model.STEP_TIME, model.STEP_UP)
+    time, rail, clk = detector_record(0.2, 4e6, 0.12)
+    fitted = model.fit_detector(time, rail, clk, model.STEP_TIME, model.STEP_UP)
     assert fitted["clk_couple"] == pytest.approx(0.2, abs=0.005)
     assert fitted["clk_slew"] == pytest.approx(4e6, rel=0.05)
     assert fitted["clk_linear"] == pytest.approx(0.12, rel=0.1)
-    assert fitted["trig_trip"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_fit_detector_sees_a_doubled_slew():
-    time, rail, clk, trig = detector_record(0.2, 8e6, 0.12, 0.5)
-    fitted = model.fit_detector(time, rail, clk, trig, model.STEP_TIME, model.STEP_UP)
+    time, rail, clk = detector_record(0.2, 8e6, 0.12)
+    fitted = model.fit_detector(time, rail, clk, model.STEP_TIME, model.STEP_UP)
     assert fitted["clk_slew"] == pytest.approx(8e6, rel=0.05)
 
 
-def test_fit_detector_without_trig_fall_fails():
-    time, rail, clk, _ = detector_record(0.2, 4e6, 0.12, 0.5)
+def test_fit_reset_recovers_the_pull_up():
+    time, rail, clk = detector_record(0.2, 4e6, 0.12, rate=2e7)
+    fitted = model.fit_reset(time, rail, clk, model.STEP_TIME, 4e6, 0.12)
+    assert fitted["clk_reset"] == pytest.approx(2e7, rel=0.1)
+
+
+def test_fit_reset_without_a_pull_up_is_zero():
+    time, rail, clk = detector_record(0.2, 4e6, 0.12)
+    assert model.fit_reset(time, rail, clk, model.STEP_TIME, 4.4e6, 0.12)["clk_reset"] == 0.0
+
+
+def test_fit_edge_known_answer():
+    fitted = model.fit_edge(0.4, 1.2 + 0.05 * 0.4, 2.4, 1.2 + 0.05 * 2.4)
+    assert fitted["edge_trip"] == pytest.approx(1.2)
+    assert fitted["edge_body"] == pytest.approx(0.05)
+
+
+def test_fit_edge_bad_runs_fail():
     with pytest.raises(model.FitError):
-        model.fit_detector(time, rail, clk, rail, model.STEP_TIME, model.STEP_UP)
+        model.fit_edge(0.4, 1.2, 0.6, 1.3)
+    with pytest.raises(model.FitError):
+        model.fit_edge(0.4, 1.4, 2.4, 1.2)
+
+
+def test_fit_edge_time_known_answer():
+    time = np.linspace(0.0, 20e-9, 20001)
+    rail = 2.3 + np.clip(time - 5e-9, 0.0, None) * 0.5e9
+    clk = np.full_like(time, 2.3)
+    passed = 5e-9 + 1.4 / 0.5e9
+    trig = np.where(time > passed + 1.2e-9, rail, 0.0)
+    fitted = model.fit_edge_time(time, rail, clk, trig, 1.4, 0.0, 1e-9)
+    assert fitted["edge_time"] == pytest.approx(1.2e-9 / math.log(2), rel=0.01)
+    with pytest.raises(model.FitError):
+        model.fit_edge_time(time, rail, clk, np.where(time > passed - 1e-9, rail, 0.0), 1.4, 0.0, 1e-9)
+
+
+def test_fit_level_hysteresis():
+    assert model.fit_level(2.64, 2.58)["set_hysteresis"] == pytest.approx(0.06)
+    with pytest.raises(model.FitError):
+        model.fit_level(2.58, 2.64)
+
+
+def test_threshold_figures_known_answer():
+    time = np.linspace(0.0, 7e-6, 7001)
+    table = {"time": time}
+    for number, (rail, trip) in enumerate(((1.8, 1.40), (3.8, 1.45))):
+        clk = np.clip(rail - (time - 1e-6) * 1e6, 0.0, rail)
+        table[f"rail{number}"] = np.full_like(time, rail)
+        table[f"clk{number}"] = clk
+        table[f"trig{number}"] = np.where(rail - clk > trip, rail, 0.0)
+    rail = np.interp(time, [0, 1e-6, 3.88e-6, 6.76e-6], [1.8, 1.8, 4.5, 1.8])
+    high = np.zeros_like(time)
+    high[(time > 1e-6) & (rail > 2.64) & (time < 3.88e-6)] = 1
+    high[(time >= 3.88e-6) & (rail > 2.58)] = 1
+    table["raill"], table["level"] = rail, high * rail
+    edges, up, down = model.threshold_figures(table)
+    assert edges == pytest.approx([0.40, 1.40, 2.35, 1.45], abs=2e-3)
+    assert up == pytest.approx(2.64, abs=2e-3)
+    assert down == pytest.approx(2.58, abs=2e-3)
 
 
 def test_fit_hold_slope_known_and_falling():
@@ -192,6 +264,23 @@ def test_fit_hold_slope_known_and_falling():
     assert model.fit_hold_slope(time, 2e4 * time, 0.0) == pytest.approx(2e4)
     with pytest.raises(model.FitError):
         model.fit_hold_slope(time, -2e4 * time, 0.0)
+
+
+def test_fit_hold_power_and_reference():
+    fitted = model.fit_hold(0.4e6, 0.4e6 * (1.1 / 1.8) ** 1.5, 1.8)
+    assert fitted["hold_power"] == pytest.approx(1.5)
+    assert fitted["hold_slope"] == pytest.approx(0.4e6)
+    assert model.fit_hold(0.4e6, 0.5e6, 1.8)["hold_power"] == 0.0
+    scaled = model.fit_hold(0.4e6 * (1.98 / 1.8) ** 1.5, 0.4e6 * (1.1 / 1.8) ** 1.5, 1.98)
+    assert scaled["hold_slope"] == pytest.approx(0.4e6)
+
+
+def test_fit_hold_couple_known_and_clamped():
+    time = np.linspace(0.0, 2e-9, 201)
+    hold = np.interp(time, [0, 1e-9, 2e-9], [0.9, 0.9 - 0.85 * 0.5, 0.9 - 0.85 * 0.5])
+    assert model.fit_hold_couple(time, hold, 0.0, 0.5)["hold_couple"] == pytest.approx(0.85)
+    with pytest.raises(model.FitError):
+        model.fit_hold_couple(time, hold - 0.8, 0.0, 0.5)
 
 
 def test_reset_level_known_answer():
@@ -208,20 +297,21 @@ def test_reset_level_known_answer():
 
 
 def test_edge_figures_known_answer():
-    time = np.linspace(0.0, model.SET_TOP / min(model.SET_SLOPES) + 1e-9, 20001)
+    stop = model.HBM_RISE + 2e-9
+    time = np.linspace(0.0, stop, 40001)
     table = {"time": time}
     for number, rail in enumerate(model.DRIVER_RAILS):
         table[f"gate{number}"] = rail * np.clip((time - 1.01e-9 - 0.4e-9) / 0.4e-9, 0.0, 1.0)
-    for number, slope in enumerate(model.SET_SLOPES):
-        rail = np.minimum(slope * time, model.SET_TOP)
+    for number, rate in enumerate(model.SET_EDGES):
+        rail = np.minimum(rate * time ** model.SET_POWER, 6.0)
         table[f"rail{number}"] = rail
         table[f"onb{number}"] = np.where(rail < 3.0 + 0.1 * number, rail, 0.0)
-        table[f"supply{number}"] = 4e-12 * slope * np.ones_like(time)
+        table[f"supply{number}"] = 4e-12 * np.gradient(rail, time)
     starts, delays, rails, capacitance = model.edge_figures(table)
     assert starts == pytest.approx([0.44e-9] * 3, abs=1e-12)
     assert delays == pytest.approx([0.6e-9] * 3, abs=1e-12)
     assert rails == pytest.approx([3.0, 3.1], abs=2e-3)
-    assert capacitance == pytest.approx(4e-12)
+    assert capacitance == pytest.approx(4e-12, rel=1e-3)
 
 
 #------------------------------------------------------------------------------
@@ -275,12 +365,14 @@ def test_compiled_latch_sets_where_the_fit_expects(tmp_path):
     osdi = tmp_path / "hubshunt.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "hubshunt.va"), "-o", str(osdi)],
                    check=True, capture_output=True)
-    slope, level, time_constant = 1.0e9, 2.9, 0.27e-9
+    slope, level, hysteresis, time_constant = 1.0e9, 2.9, 0.07, 0.27e-9
     parameters = {name: 1.0 for name in model.PARAMETERS}
     parameters |= dict(array_k=1e-9, clk_couple=0.2, clk_slew=4e6, clk_linear=0.12,
-                       trig_trip=0.5, set_level=level, set_time=time_constant, hold_slope=2e4,
-                       hold_level=0.8, driver_start=0.47e-9, driver_delay=0.6e-9,
-                       rail_capacitance=0.0, array_impact=0.0, array_field=20.0, array_eta=0.0)
+                       clk_reset=2e7, edge_trip=1.4, edge_body=0.03, edge_time=1.8e-9,
+                       set_level=level, set_hysteresis=hysteresis, set_time=time_constant,
+                       hold_slope=2e4, hold_power=1.0, hold_couple=0.8, hold_level=0.8,
+                       driver_start=0.47e-9, driver_delay=0.6e-9, rail_capacitance=0.0,
+                       array_impact=0.0, array_field=20.0, array_eta=0.0)
     (tmp_path / "ramp.sp").write_text(f"""* latch under a rail ramp
 vrail rail 0 pwl(0 0 6n 6)
 nclamp rail 0 hubshunt_clamp
@@ -297,4 +389,4 @@ print at
     found = [line for line in done.stdout.splitlines() if line.startswith("at =")]
     assert found, done.stdout + done.stderr
     simulated = slope * float(found[0].split("=")[1])
-    assert simulated == pytest.approx(model.set_rail(slope, level, time_constant), abs=0.02)
+    assert simulated == pytest.approx(model.set_rail(slope, level, time_constant, hysteresis), abs=0.02)
