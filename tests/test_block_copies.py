@@ -7,23 +7,54 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def device_lines(text, names):
-    found = {}
+def subcircuit_ports():
+    ports = {}
+    for path in (ROOT / "spice").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                ports[words[1]] = words[2:]
+    return ports
+
+
+def block_instances(text):
+    found = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "circbyline":
+        inner = bool(words) and words[0] == "circbyline"
+        if inner:
             words = words[1:]
-        if words and words[0] in names:
-            found[words[0]] = re.findall(r"\b(?:w|l|ad|as|pd|ps)=\S+", line)
+        if words and words[0].startswith("x") and words[-1].startswith("hubshunt_"):
+            found.append((words[0], words[1:-1], words[-1], inner))
     return found
 
 
-def test_trip_point_inverter_matches_the_detector():
-    names = {"xninv", "xpinv"}
-    netlist = device_lines((ROOT / "spice" / "detector.spice").read_text(), names)
-    bench = device_lines((ROOT / "benches" / "blocks" / "detector.sp").read_text(), names)
-    assert set(netlist) == names
-    assert bench == netlist
+BENCHES = sorted((ROOT / "benches" / "blocks").glob("*.sp"))
+
+
+def test_block_instances_use_the_subcircuit_ports():
+    ports = subcircuit_ports()
+    for bench in BENCHES:
+        instances = block_instances(bench.read_text())
+        assert instances, bench.name
+        for name, nodes, cell, _ in instances:
+            assert cell in ports, (bench.name, name)
+            assert len(nodes) == len(ports[cell]), (bench.name, name)
+
+
+def test_neighbours_are_wired_as_the_top_cell():
+    top = {}
+    for name, nodes, cell, _ in block_instances((ROOT / "spice" / "hubshunt.spice").read_text()):
+        top[cell] = ["rail" if node == "VDD" else "0" if node == "VSS" else node for node in nodes]
+    assert len(top) == 5
+
+    # the first circuit of each deck, where the blocks sit as in the clamp
+    for bench in ("bias", "detector", "delay", "driver"):
+        instances = block_instances((ROOT / "benches" / "blocks" / f"{bench}.sp").read_text())
+        outer = [(name, nodes, cell) for name, nodes, cell, inner in instances if not inner]
+        assert outer, bench
+        for name, nodes, cell in outer:
+            assert nodes == top[cell], (bench, name)
 
 
 def instance_lines(text, prefixes):

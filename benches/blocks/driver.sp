@@ -19,8 +19,8 @@ xdriver rail 0 onb gate hubshunt_driver
 xarray  rail gate 0     hubshunt_array
 
 * wiring of the drawn clamp, from its extracted netlist
-cwire_onb  onb  0 22f
-cwire_gate gate 0 605f
+cwire_onb  onb  0 56f
+cwire_gate gate 0 604f
 
 .control
 set num_threads=1

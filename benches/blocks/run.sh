@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 benches=$root/benches/blocks
 out=${BLOCKS_OUT:-$root/build/blocks}
 models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-jobs=3
+jobs=${BLOCKS_JOBS:-3}
 
 #------------------------------------------------------------------------------
 # Corners, cells and figures
@@ -33,7 +33,7 @@ block_cells() {
         array)    echo "array" ;;
         bias)     echo "bias" ;;
         detector) echo "bias detector delay" ;;
-        delay)    echo "bias delay driver array" ;;
+        delay)    echo "bias detector delay driver array" ;;
         driver)   echo "driver array" ;;
         standby)  echo "bias detector delay driver array" ;;
         *)        return 1 ;;
@@ -44,8 +44,8 @@ block_figures() {
     case $1 in
         array)    echo "array_current_at_vdd_a array_current_at_0v9_a array_rdiff_ohm" ;;
         bias)     echo "iref_na ipbias_na startup_us supply_na" ;;
-        detector) echo "clk_slew_v_per_us trig_high_us inverter_trip_v" ;;
-        delay)    echo "set_delay_ns hold_us onb80_rail_v enable_rail_v" ;;
+        detector) echo "clk_slew_v_per_us trig_high_ns edge_threshold_v" ;;
+        delay)    echo "set_delay_ns hold_us hold_0v8_us level_onset_v level_fall_v" ;;
         driver)   echo "onb_to_gate_ns" ;;
         standby)  echo "standby_bias_na standby_detector_na standby_delay_na standby_driver_na standby_array_na standby_total_na" ;;
         *)        return 1 ;;
@@ -57,7 +57,7 @@ block_corners() {
         array)    echo "tt ss_hot ss_cold_0v9" ;;
         bias)     echo "tt ss_cold ss_hot ff_cold ff_hot ss_cold_0v9" ;;
         detector) echo "tt ss_cold ss_hot ff_cold ff_hot ss_cold_0v9" ;;
-        delay)    echo "tt ss_cold ff_hot ss_cold_0v9" ;;
+        delay)    echo "tt ss_cold ss_hot ff_cold ff_hot ss_cold_0v9" ;;
         driver)   echo "tt ss_cold ss_hot ss_cold_0v9" ;;
         standby)  echo "tt ff_hot" ;;
     esac
@@ -84,8 +84,10 @@ run_one() {
 .temp $temperature
 .param vdd=$supply
 HEADER
-    # sign-off's compatibility mode, read by ngspice from the working folder
-    printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$dir/.spiceinit"
+    # Sign-off's compatibility mode, read by ngspice from the working folder.
+    # The model check is skipped as in sign-off, because the ss bin of pfet_01v8
+    # at W = 1, L = 8 (the detector's reset pull-up) has a negative Pclm.
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$dir/.spiceinit"
     cp "$benches/$block.sp" "$dir/"
     for cell in $(block_cells "$block"); do
         cp "$root/spice/$cell.spice" "$dir/"

@@ -25,19 +25,24 @@ varray    rail vdd_array    0
 *------------------------------------------------------------------------------
 * Clamp built from its blocks
 *------------------------------------------------------------------------------
-xbias     vdd_bias     0 nbias pbias     hubshunt_bias
-xdetector vdd_detector 0 nbias trig      hubshunt_detector
-xdelay    vdd_delay    0 trig pbias onb  hubshunt_delay
-xdriver   vdd_driver   0 onb gate        hubshunt_driver
-xarray    vdd_array    gate 0            hubshunt_array
+xbias     vdd_bias     0 nbias pbias                          hubshunt_bias
+xdetector vdd_detector 0 nbias oncopy clk trig                hubshunt_detector
+xdelay    vdd_delay    0 clk trig nbias pbias onb on oncopy   hubshunt_delay
+xdriver   vdd_driver   0 onb gate                             hubshunt_driver
+xarray    vdd_array    gate 0                                 hubshunt_array
 
-* wiring of the drawn clamp, from its extracted netlist, pbias split as there
-cwire_nbias nbias 0 39f
-cwire_pbias pbias 0 37f
-cwire_pbias_rail pbias vdd_bias 24f
-cwire_trig  trig  0 19f
-cwire_onb   onb   0 22f
-cwire_gate  gate  0 605f
+* wiring of the drawn clamp, from its extracted netlist, pbias and clk split
+* as there
+cwire_nbias      nbias  0            56f
+cwire_pbias      pbias  0            42f
+cwire_pbias_rail pbias  vdd_bias     26f
+cwire_clk        clk    0            18f
+cwire_clk_rail   clk    vdd_detector 7f
+cwire_trig       trig   0            11f
+cwire_onb        onb    0            56f
+cwire_on         on     0            19f
+cwire_oncopy     oncopy 0            22f
+cwire_gate       gate   0            604f
 
 .control
 set num_threads=1
