@@ -35,6 +35,7 @@ SET_POWER    = 2
 SET_SPREAD   = 0.15
 SET_MISS     = 0.06
 SET_TIME_MIN = 5e-12
+BODY_NOISE   = 0.02
 STEP_UP      = 0.5
 RESET_RAIL   = 4.0
 EDGE_LIFTS   = (0.5, 2.0)
@@ -341,8 +342,12 @@ def fit_edge(clk_low, gap_low, clk_high, gap_high):
     if not clk_high - clk_low > 0.5:
         raise FitError(f"the edge runs crossed at clk {clk_low:.3f} V and {clk_high:.3f} V, too close")
     body = (gap_high - gap_low) / (clk_high - clk_low)
-    if not 0.0 <= body < 1.0:
+    if not -BODY_NOISE <= body < 1.0:
         raise FitError(f"the edge threshold moves {body:.3f} V per volt of clk")
+
+    # The n-well of xpsense sits on the rail, so the body term is near zero, and
+    # the two crossings can then differ by a few millivolts the wrong way.
+    body = max(body, 0.0)
     trip = gap_low - body * clk_low
     if trip <= 0:
         raise FitError(f"the edge threshold at clk = 0 is {trip:.3f} V")

@@ -215,6 +215,12 @@ def test_fit_edge_known_answer():
     assert fitted["edge_body"] == pytest.approx(0.05)
 
 
+def test_fit_edge_body_noise_taken_as_zero():
+    fitted = model.fit_edge(0.4, 1.37, 2.4, 1.364)
+    assert fitted["edge_body"] == 0.0
+    assert fitted["edge_trip"] == pytest.approx(1.37)
+
+
 def test_fit_edge_bad_runs_fail():
     with pytest.raises(model.FitError):
         model.fit_edge(0.4, 1.2, 0.6, 1.3)
