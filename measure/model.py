@@ -32,10 +32,9 @@ HBM_RISE     = 10e-9
 HBM_DECAP    = 500e-12
 SET_EDGES    = tuple(current / (2 * HBM_RISE * HBM_DECAP) for current in SET_CURRENTS)
 SET_POWER    = 2
-SET_SPREAD   = 0.15
 SET_MISS     = 0.06
 SET_TIME_MIN = 5e-12
-BODY_NOISE   = 0.02
+BODY_RANGE   = (-0.25, 1.0)
 STEP_UP      = 0.5
 RESET_RAIL   = 4.0
 EDGE_LIFTS   = (0.5, 2.0)
@@ -237,12 +236,13 @@ def fit_set(rates, rails, hysteresis=0.0, power=1):
 
     A fast edge from a dead rail lifts the extracted level output partway, and the
     latch can then set as soon as trig rises, so the faster edge may set at nearly
-    the same rail and set_time come out at its floor."""
+    the same rail and set_time come out at its floor. Where the faster edge sets
+    lower by more than SET_MISS, fit_lifted_set takes over."""
     (slow, fast), (low, high) = rates, rails
     if fast <= slow:
         raise FitError("the second edge must be the faster one")
-    if high < low - SET_SPREAD:
-        raise FitError(f"the faster edge set at {high:.3f} V, below the slower one's {low:.3f} V")
+    if high < low - SET_MISS:
+        return fit_lifted_set(fast, high, hysteresis, power)
     slopes = [power * rate * (rail / rate) ** ((power - 1) / power) for rate, rail in zip(rates, rails)]
     delay = max((high - low) / ((slopes[1] - slopes[0]) * LOG2), 2 * SET_TIME_MIN)
     start = (low - slopes[0] * delay * LOG2, delay)
@@ -256,6 +256,28 @@ def fit_set(rates, rails, hysteresis=0.0, power=1):
     if np.max(np.abs(result.fun)) > 10 * SET_MISS:
         raise FitError(f"set fit misses by {np.max(np.abs(result.fun)) / 10:.4f} V")
     return {"set_level": float(result.x[0]), "set_time": float(result.x[1])}
+
+
+def fit_lifted_set(rate, rail, hysteresis=0.0, power=1):
+    """set_level from the faster edge alone, with set_time at its floor.
+
+    On the extracted level detector lvb falls behind a fast edge, so its inverter
+    lifts level partway and opens the set stack below the static level, and the
+    faster edge sets the lower. A fixed level and a delay cannot follow that, so
+    the level is fitted to the faster edge, the HBM pulse of the agreement row,
+    and the slower edge is left to the report."""
+    time_constant = 2 * SET_TIME_MIN
+
+    def miss(level):
+        return set_rail(rate, level, time_constant, hysteresis, power) - rail
+
+    low, high = rail - 1.0, rail + 0.5
+    if not low > DEAD_RAIL + 20 * STEP_WIDTH or miss(low) >= 0 or miss(high) <= 0:
+        raise FitError(f"no set level sets the model latch at {rail:.3f} V under the faster edge")
+    level = optimize.brentq(miss, low, high, xtol=1e-5)
+    if abs(miss(level)) > SET_MISS:
+        raise FitError(f"set fit misses the faster edge by {abs(miss(level)):.4f} V")
+    return {"set_level": float(level), "set_time": time_constant}
 
 
 #------------------------------------------------------------------------------
@@ -342,12 +364,10 @@ def fit_edge(clk_low, gap_low, clk_high, gap_high):
     if not clk_high - clk_low > 0.5:
         raise FitError(f"the edge runs crossed at clk {clk_low:.3f} V and {clk_high:.3f} V, too close")
     body = (gap_high - gap_low) / (clk_high - clk_low)
-    if not -BODY_NOISE <= body < 1.0:
+    # The body term is small, and at the ff corners the threshold falls
+    # slightly as clk rises.
+    if not BODY_RANGE[0] <= body < BODY_RANGE[1]:
         raise FitError(f"the edge threshold moves {body:.3f} V per volt of clk")
-
-    # The n-well of xpsense sits on the rail, so the body term is near zero, and
-    # the two crossings can then differ by a few millivolts the wrong way.
-    body = max(body, 0.0)
     trip = gap_low - body * clk_low
     if trip <= 0:
         raise FitError(f"the edge threshold at clk = 0 is {trip:.3f} V")
@@ -766,7 +786,10 @@ def fit(bench):
     parameters["hold_level"] = bench.reset()
     detector, hold, slopes = bench.slow(parameters["edge_trip"], parameters["edge_body"])
     parameters |= detector | hold
-    levels = {"edges": edges, "level_up": level_up, "level_down": level_down, "slopes": slopes}
+    modelled = [set_rail(rate, parameters["set_level"], parameters["set_time"],
+                         parameters["set_hysteresis"], SET_POWER) for rate in SET_EDGES]
+    levels = {"edges": edges, "level_up": level_up, "level_down": level_down, "slopes": slopes,
+              "set_model": modelled}
     return parameters, worst, delays, set_rails, levels
 
 
@@ -801,6 +824,8 @@ def report(parameters, worst, delays, set_rails, levels, transistors, model):
         "level_down_v":                levels["level_down"],
         "set_rail_slow_v":             set_rails[0],
         "set_rail_fast_v":             set_rails[1],
+        "set_rail_slow_model_v":       levels["set_model"][0],
+        "set_rail_fast_model_v":       levels["set_model"][1],
         "set_level_v":                 parameters["set_level"],
         "set_hysteresis_v":            parameters["set_hysteresis"],
         "set_time_ns":                 parameters["set_time"] * 1e9,

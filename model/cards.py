@@ -20,7 +20,7 @@ RULE = "*" + "-" * 78
 # the scale of every figure is taken from the bench's report with every
 # parameter at 1.
 LEVELS      = {"edges": (1.0, 1.0, 1.0, 1.0), "level_up": 1.0, "level_down": 1.0,
-               "slopes": (1.0, 1.0)}
+               "slopes": (1.0, 1.0), "set_model": (1.0, 1.0)}
 UNIT_REPORT = model.report({name: 1.0 for name in model.PARAMETERS}, 0.0,
                            [1.0] * len(model.DRIVER_RAILS), (1.0, 1.0), LEVELS, 1.0, 1.0)
 FIGURES     = {figure: (name, UNIT_REPORT[figure]) for figure, name, _ in tables.MODEL_FIGURES

@@ -49,7 +49,7 @@ module hubshunt_model(vdd, vss);
     parameter real clk_linear   = 0.05   from (0:inf);    // V
     parameter real clk_reset    = 1e5    from [0:inf);    // 1/s
     parameter real edge_trip    = 1.1    from (0:inf);    // V
-    parameter real edge_body    = 0.1    from [0:1);      // V/V
+    parameter real edge_body    = 0.1    from (-1:1);     // V/V
     parameter real edge_time    = 1e-9   from (0:inf);    // s
 
     // Level detector, high above set_level on a rising rail and low again

@@ -156,12 +156,31 @@ def test_fit_set_equal_rails_take_the_floor():
     assert fitted["set_level"] == pytest.approx(2.2, abs=0.03)
 
 
-def test_fit_set_swapped_order_fails():
+def test_fit_set_swapped_rates_fail():
     rails = hbm_rails(2.9, 0.54e-9)
     with pytest.raises(model.FitError):
-        model.fit_set(model.SET_EDGES, rails[::-1], 0.0, model.SET_POWER)
-    with pytest.raises(model.FitError):
         model.fit_set(model.SET_EDGES[::-1], rails, 0.0, model.SET_POWER)
+
+
+def test_fit_set_lifted_level_follows_the_faster_edge():
+    fitted = model.fit_set(model.SET_EDGES, [3.45, 2.85], 0.1, model.SET_POWER)
+    assert fitted["set_time"] == pytest.approx(2 * model.SET_TIME_MIN)
+    assert fitted["set_level"] < 2.85
+    modelled = model.set_rail(model.SET_EDGES[1], fitted["set_level"], fitted["set_time"], 0.1,
+                              model.SET_POWER)
+    assert modelled == pytest.approx(2.85, abs=0.005)
+
+
+def test_fit_set_small_reversal_is_fitted():
+    fitted = model.fit_set(model.SET_EDGES, [3.0, 2.87], 0.1, model.SET_POWER)
+    modelled = model.set_rail(model.SET_EDGES[1], fitted["set_level"], fitted["set_time"], 0.1,
+                              model.SET_POWER)
+    assert modelled == pytest.approx(2.87, abs=0.005)
+
+
+def test_fit_set_lifted_level_out_of_reach_fails():
+    with pytest.raises(model.FitError):
+        model.fit_set(model.SET_EDGES, [3.45, 0.9], 0.1, model.SET_POWER)
 
 
 #------------------------------------------------------------------------------
@@ -215,17 +234,17 @@ def test_fit_edge_known_answer():
     assert fitted["edge_body"] == pytest.approx(0.05)
 
 
-def test_fit_edge_body_noise_taken_as_zero():
-    fitted = model.fit_edge(0.4, 1.37, 2.4, 1.364)
-    assert fitted["edge_body"] == 0.0
-    assert fitted["edge_trip"] == pytest.approx(1.37)
+def test_fit_edge_falling_threshold():
+    fitted = model.fit_edge(0.96, 1.521, 2.57, 1.414)
+    assert fitted["edge_body"] == pytest.approx(-0.0665, abs=1e-3)
+    assert fitted["edge_trip"] == pytest.approx(1.585, abs=1e-3)
 
 
 def test_fit_edge_bad_runs_fail():
     with pytest.raises(model.FitError):
         model.fit_edge(0.4, 1.2, 0.6, 1.3)
     with pytest.raises(model.FitError):
-        model.fit_edge(0.4, 1.4, 2.4, 1.2)
+        model.fit_edge(0.4, 1.4, 2.4, 0.4)
 
 
 def test_fit_edge_time_known_answer():
