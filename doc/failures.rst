@@ -426,9 +426,7 @@ at ff_hot, 149 nA at tt).
 =====================================
 
 The notes below come from the second-generation detector, set stack and hold
-while they were brought up. That netlist and its redrawn control strip are not
-yet the released clamp, whose netlists in ``spice/`` are still the first
-generation, so "now" in these notes means the second-generation netlist.
+while they were brought up, before the redrawn strip was signed off.
 Unless a note says otherwise, the figures are from ``signoff sim`` on a copy
 of ``signoff/hubshunt.toml`` without the layout key (the schematic), or from a
 scratch deck that runs the level detector alone with trig on the rail, clk at
@@ -612,3 +610,69 @@ kept the old behaviour: run.sp includes cells.spice before the lines below
 it, and ngspice keeps the first definition of a subcircuit name. Trials are
 now made on a copy of the netlist in spice/ and rerun through ``signoff sim``.
 This is a trap of the bench flow, not of the circuit, and cost no figure.
+
+10. Second generation on the extracted netlist
+==============================================
+
+The notes below come from ``signoff run signoff/hubshunt.toml`` on the
+redrawn strip (extracted netlist, capacitance only) and from
+``benches/blocks/run.sh all`` on the second-generation blocks.
+
+10.1 Clamp blind on a powered edge at ss_cold
+---------------------------------------------
+
+On the extracted strip with a 100 fF xcap, the clamp carried 2.8 mA and
+3.0 mA at its peak under the 1.33 A powered pulse at ss_cold (1.62 V and
+1.98 V), while the schematic gave 3.58 A. clk climbed 0.69 V by the rail peak
+of 4.23 V, against 0.32 V on the schematic, so trig never rose. The extracted
+wiring couples about 13 fF into nlocal (from VDD, level and the driver), and
+xnfilter follows NBIAS up by 0.30 V, so nlocal rose 0.26 V. xnmirror then
+pulled rbias down and xpres lifted clk, and xnsink held sense down. Doubling
+the filter capacitor xnfcap fired the clamp, but slowed the reference start
+to 38.8 us at ss_cold. Halving xnsink fired it at 1.62 V only. xcap is now
+about 200 fF (W = 8, L = 3), and the clamp carries 2.73 A to 3.98 A at every
+corner and both supplies. At ss_cold it still does not fire on a 1.1 A or
+1.2 A pulse, where the header alone holds the rail. clk now slews back four
+times more slowly, and trig stays high for about 180 ns after a powered edge
+at ff_hot.
+
+xcap was first folded into two fingers of 4 um. That widened its region and
+reshuffled the met2 tracks, which took the chain to chain2 coupling from
+4.9 fF to 0.9 fF and raised the 2 A HBM peak rail at ss_cold from 4.40 V to
+4.94 V. It is drawn as one finger, so the strip's wiring is unchanged. The
+dynamic level thus leans on that wiring capacitance, and any change of the
+strip must recheck the 2 A run at ss_cold.
+
+10.2 Set level highest at ss_cold
+---------------------------------
+
+The level detector is a stack of three NMOS thresholds, so its onset spreads
+from 2.62 V at ff_hot to 3.28 V at ss_cold in the delay block testbench. Under
+the 1.33 A pulse the extracted clamp sets at a 2.24 V rail at ff_hot but at
+3.85 V at ss_cold, and the peak rail there is 4.58 V, against 4.03 V at the
+worst corner of the first generation. Every locked row is still met. The
+dynamic level and the peak margin rows stay in ``signoff/pending``, and a
+level referred to a reference voltage instead of a threshold stack is the
+remaining way down.
+
+10.3 Set device fault no longer caught
+--------------------------------------
+
+The planted fault that draws xnset at 0.7 um for 3 um raised the first
+generation's peak rail above 5 V at four corners. In the second generation
+the level detector, not the ratio of xnset against xpb, decides the set, and
+the narrow device only delays the flip, so the peak rail rises by 0.04 V to
+0.11 V (3.07 V to 4.64 V) and no row fails. The fault is kept as a listed miss
+in ``signoff/pending``, and the level-bypass fault covers the new set path.
+
+10.4 Hold at a sagged rail
+--------------------------
+
+At a 0.8 V rail the hold is 39.3 us at ss_cold and 15.9 us at ff_cold in the
+delay testbench, against the window of 1 us to 10 us. The sample is taken
+(nhold at 0.58 V), but the diode xphdiode cannot carry it at 0.8 V, so hbias
+falls to VSS, and xpup must then charge a hold node that the 3.2 V fall of
+the rail pulled to -0.44 V. At ss_cold with a 0.9 V supply the event came at
+40 us, before the reference had started, so no sample was taken and only the
+backstop xnbackup ends the hold, which had lifted the node to -0.28 V by
+100 us. The reference and hold stay pending.
