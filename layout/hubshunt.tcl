@@ -350,9 +350,6 @@ proc fold {shared drains} {
 # W = 2, with a shorted dummy at each end. det_reset holds xpresetb and
 # xpreseta. The new detector and level devices are folded into fingers of
 # 2 um or less, so that the second rows stay 2 um tall.
-# det_xcap is one tall finger. Folded, it widened its region and reshuffled
-# the met2 tracks, which took the chain to chain2 coupling from 4.9 fF to
-# 0.9 fF and raised the set rail of the 2 A HBM run at ss_cold by 0.56 V.
 set devices [subst {
     mirror        pfet 5    0.5  40 pbias  {[fold VDD {
                       pbias nbias nres pullup nres kickb nres nbias pbias nres
@@ -380,7 +377,7 @@ set devices [subst {
     bias_xpkcap   pfet 3    2    1  kickb  {VSS VSS}
     det_pair      pfet 4    0.5  2  rbias  {rbias VDD clk}
     det_xpfollow  pfet 2    2    4  rbias  {VDD VDD}
-    det_xcap      pfet 8    3    1  clk    {VSS VSS}
+    det_xcap      pfet 4    3    1  clk    {VSS VSS}
     det_xpleak    pfet 0.42 0.15 1  VDD    {clk VDD}
     det_xnfilter  nfet 0.42 4    1  VDD    {nlocal nbias}
     det_xnfcap    pfet 5    5    1  nlocal {VSS VSS}

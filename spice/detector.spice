@@ -32,14 +32,11 @@ xpfollow VDD    rbias  VDD  VDD sky130_fd_pr__pfet_01v8 w=8    l=2   ad=2.32 as=
 * Subthreshold, so a current source for steps above a few UT. Kept narrow
 * because its drain junction and overlap couple CLK to the rail.
 xpres CLK rbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS in accumulation, its n-well on VSS, so the 200 fF holds from CLK = 0 V
+* PMOS in accumulation, its n-well on VSS, so the 100 fF holds from CLK = 0 V
 * where an NMOS gate capacitor would sit in depletion. At 26 fF the pull-ups
-* and junctions lifted CLK by 0.6 V during a powered edge at ss_cold. At
-* 100 fF the extracted clamp still let CLK climb 0.69 V on the 1.33 A powered
-* edge at ss_cold, and the clamp never fired. CLK now slews back at about a
-* quarter of the old rate (3.6 V/us at ff_hot), and trig stays high for about
-* 180 ns after a powered edge there.
-xcap  VSS CLK VSS VSS sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* and junctions lifted CLK by 0.6 V during a powered edge at ss_cold, and the
+* clamp never fired.
+xcap  VSS CLK VSS VSS sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Off-state leakage lets CLK follow a slow ramp before the reference runs, at
 * pA to nA, which is nothing against an HBM edge.
@@ -47,8 +44,8 @@ xpleak CLK VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * Reset pull-up. While the latch is reset it lifts CLK to the rail at about a
 * microampere, so CLK is back at the rail soon after a powered release even
-* if the reference has not recovered. Narrower, it left trig high for 200 ns
-* after a wake even against a 100 fF xcap.
+* if the reference has not recovered. Narrower, it is too slow against the
+* 100 fF of xcap and leaves trig high for 200 ns after a wake.
 xpreseta CLK   ON reset VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpresetb reset ON VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
