@@ -303,7 +303,7 @@ margin rows on the set rail and the peak rail. The rows that the drawn clamp
 misses are listed in ``signoff/pending``, and the figures of every new row are
 in *hubshunt recorded runs*, section 15.
 
-Three planted faults, each a patch applied by sign-off to a copy of the
+Four planted faults, each a patch applied by sign-off to a copy of the
 project, must each fail the row given below.
 
 .. list-table::
@@ -315,14 +315,18 @@ project, must each fail the row given below.
      - Caught by
    * - driver_pmos_width
      - last driver PMOS drawn and netlisted at a tenth of its width
-     - hbm_clamp_share at three corners (86.45 % at ss_hot)
+     - hbm_clamp_share at three corners
    * - set_nmos_width
-     - set device xnset drawn and netlisted at 0.7 um for 3 um, which moves
-       the fitted set_level from 2.88 V to 4.44 V at tt
-     - hbm_peak_rail at four corners (5.525 V at ss_hot)
+     - set device xnset drawn and netlisted at 0.7 um for 3 um
+     - not caught, a listed miss in ``signoff/pending``: the peak rail rises
+       by 0.04 V to 0.11 V, because the level detector decides the set
    * - layout_vdd_finger_vias
      - via3 rows of the VDD fingers left out of the layout
      - rails_vdd_density_m34 (59.1 mA/um)
+   * - level_bypass
+     - gate of the level detector's set switch xnenable wired to the rail
+       in schematic and layout
+     - wake_static_onset at every corner (1.10 V to 1.27 V)
 
 The clamp contains no logic, so there is no Icarus testbench and no OpenROAD
 flow.

@@ -356,8 +356,8 @@ the drawn clamp's measured figures, looking for faults of every kind. The
 numbers in the failing cases come from the plan, the netlists, the kit's model
 cards and device physics. The covered-by column names the rows and tests that
 hold each fix, and the status as of ``signoff run signoff/hubshunt.toml
---release`` on the drawn first-generation clamp (*hubshunt recorded runs*,
-section 15). Every row named there that is not met stands in
+--release`` on the drawn second-generation clamp (*hubshunt recorded runs*,
+section 16). Every row named there that is not met stands in
 ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -381,8 +381,8 @@ section 15). Every row named there that is not met stands in
        regenerative level detector with hysteresis that gates the set stack.
        The ONB decision gains 40 samples at ff_hot, 1.98 V.
      - wake_static_onset, wake_static_onset_mismatch,
-       wake_onb_undecided_mismatch_fast (met); hbm_set_rail (pending, the
-       level detector is not drawn yet)
+       wake_onb_undecided_mismatch_fast (met); hbm_set_rail (pending, 2.24 V
+       to 3.85 V, because the level still spreads over the corners)
    * - 29
      - A single clk-gated PMOS from the rail switches at one threshold, about
        0.4 V to 0.5 V at ff_hot against a nanoampere pull-down, below the
@@ -391,9 +391,9 @@ section 15). Every row named there that is not met stands in
      - Two device thresholds in series (an NMOS diode from the rail, then the
        clk-gated PMOS), at least 0.85 V at ff_hot and at most 2 V at ss_cold,
        backed by the static onset above 2.28 V.
-     - ripple_gate_peak (met); powered_hbm_4kv_peak_rail and
-       powered_hbm_clamp_current (pending, the edge threshold is not drawn
-       yet)
+     - ripple_gate_peak and powered_hbm_4kv_peak_rail (met);
+       powered_hbm_clamp_current (met except at ss_cold, where the extracted
+       wiring lifts clk, pending)
    * - 30
      - After a powered release the rail steps from its 0.8 V sag back to
        1.98 V in about 1 ns while clk stays at the sag, so trig rises. With
@@ -404,8 +404,8 @@ section 15). Every row named there that is not met stands in
      - The set stack draws nothing below the level detector's onset, the
        latch's reset pulls clk to the rail, and the start-up kick re-arms
        when PBIAS sits near the rail.
-     - powered_hbm_release at every corner and both supplies. It is met today
-       only because the drawn clamp never fires on a powered rail.
+     - powered_hbm_release at every corner and both supplies (met, with the
+       clamp fired at every corner but ss_cold)
    * - 31
      - A 2 us to 15 us hold from a reference-free pull-up cannot be met,
        because leakage spreads by 6e4 and a fixed subthreshold bias by 1e3 or
@@ -415,8 +415,8 @@ section 15). Every row named there that is not met stands in
      - The hold stays fed from the reference, which must survive the sag (kick
        re-armed, headroom at 0.8 V), with a window of 1 us to 10 us at any
        rail from 0.8 V to 1.98 V.
-     - powered_hbm_release; hbm_margin_clamp_share (met); the reference and
-       hold are not reworked yet (pending)
+     - powered_hbm_release and hbm_margin_clamp_share (met); the hold at a
+       0.8 V rail in the delay block testbench (39.3 us at ss_cold, pending)
    * - 32
      - The pad's capacitance goal was 4.5 times below the plan's diode sizes
        (about 2.25 pF at a 0.9 V pad), which added the peak rail to the drop
@@ -449,9 +449,49 @@ Three minor findings were fixed in the plan.
    * - The hold window started at 0.9 V, but the sag at ff_hot, 1.98 V is near
        0.8 V.
      - The window holds from 0.8 V.
-     - pending with the hold
+     - delay block testbench, hold_0v8_us (missed at ss_cold and ff_cold,
+       pending)
    * - The 1.33 A powered row is met by the header alone (4.42 V), so it
        cannot show that the clamp fires.
      - powered_hbm prints the clamp's peak current, held to at least 0.5 A at
        1.33 A.
-     - powered_hbm_clamp_current (pending)
+     - powered_hbm_clamp_current (met except at ss_cold, pending)
+
+The drawn second generation was read again against its extracted runs, and
+the following findings were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The extracted wiring couples about 13 fF into the detector's local
+       bias, so at ss_cold clk climbs 0.69 V on a powered 1.33 A edge and
+       the clamp never fires (2.8 mA). The header alone holds the rail at
+       4.23 V to 4.59 V.
+     - Moderate
+     - None yet. Three fixes were tried, and the one that fired the clamp
+       (a 200 fF clk capacitor) broke the ramp row under mismatch.
+     - powered_hbm_clamp_current (pending); *hubshunt design failures*,
+       section 10.1
+   * - 34
+     - The level is a threshold stack, so at ss_cold the unpowered peak rail
+       rises to 4.58 V, against 4.03 V at the first generation's worst
+       corner, which leaves 0.42 V for the pad network's diode drop.
+     - Moderate
+     - None yet. A level referred to a voltage reference instead of a
+       threshold stack is the remaining way down.
+     - hbm_peak_rail (met), hbm_peak_rail_margin and hbm_set_rail (pending)
+   * - 35
+     - The planted set-device fault no longer moves the peak rail by more
+       than 0.11 V, because the level detector decides the set.
+     - Minor
+     - Kept as a listed miss, and a level-bypass fault covers the new set
+       path.
+     - set_nmos_width (pending), level_bypass (caught by
+       wake_static_onset)

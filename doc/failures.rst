@@ -621,27 +621,27 @@ redrawn strip (extracted netlist, capacitance only) and from
 10.1 Clamp blind on a powered edge at ss_cold
 ---------------------------------------------
 
-On the extracted strip with a 100 fF xcap, the clamp carried 2.8 mA and
-3.0 mA at its peak under the 1.33 A powered pulse at ss_cold (1.62 V and
-1.98 V), while the schematic gave 3.58 A. clk climbed 0.69 V by the rail peak
-of 4.23 V, against 0.32 V on the schematic, so trig never rose. The extracted
-wiring couples about 13 fF into nlocal (from VDD, level and the driver), and
-xnfilter follows NBIAS up by 0.30 V, so nlocal rose 0.26 V. xnmirror then
-pulled rbias down and xpres lifted clk, and xnsink held sense down. Doubling
-the filter capacitor xnfcap fired the clamp, but slowed the reference start
-to 38.8 us at ss_cold. Halving xnsink fired it at 1.62 V only. xcap is now
-about 200 fF (W = 8, L = 3), and the clamp carries 2.73 A to 3.98 A at every
-corner and both supplies. At ss_cold it still does not fire on a 1.1 A or
-1.2 A pulse, where the header alone holds the rail. clk now slews back four
-times more slowly, and trig stays high for about 180 ns after a powered edge
-at ff_hot.
+On the extracted strip the clamp carries only 2.8 mA and 3.0 mA at its peak
+under the 1.33 A powered pulse at ss_cold (1.62 V and 1.98 V), while the
+schematic gives 3.58 A. clk climbs 0.69 V by the rail peak of 4.23 V, against
+0.32 V on the schematic, so trig never rises and the header alone holds the
+rail. The extracted wiring couples about 13 fF into nlocal (from VDD, level and
+the driver), and xnfilter follows NBIAS up by 0.30 V, so nlocal rises 0.26 V.
+xnmirror then pulls rbias down, xpres lifts clk, and xnsink holds sense down.
+Three fixes were tried on the extracted netlist. Doubling the filter
+capacitor xnfcap fired the clamp but slowed the reference start to 38.8 us at
+ss_cold. Halving xnsink fired it at 1.62 V only. Doubling xcap to about
+200 fF (W = 8, L = 3) fired it at every corner (2.73 A to 3.98 A), but clk
+then lagged the 100 us power-up ramp, and 2 of the 40 mismatch samples at
+ff_hot set the clamp there (gate 0.78 V and 0.82 V against the
+specification's 0.3 V). xcap stays at 100 fF and the row stays in
+``signoff/pending``.
 
-xcap was first folded into two fingers of 4 um. That widened its region and
+Folded into two fingers of 4 um, the larger xcap also widened its region and
 reshuffled the met2 tracks, which took the chain to chain2 coupling from
 4.9 fF to 0.9 fF and raised the 2 A HBM peak rail at ss_cold from 4.40 V to
-4.94 V. It is drawn as one finger, so the strip's wiring is unchanged. The
-dynamic level thus leans on that wiring capacitance, and any change of the
-strip must recheck the 2 A run at ss_cold.
+4.94 V. The dynamic level thus leans on that wiring capacitance, and any change
+of the strip must recheck the 2 A run at ss_cold.
 
 10.2 Set level highest at ss_cold
 ---------------------------------
@@ -676,3 +676,26 @@ the rail pulled to -0.44 V. At ss_cold with a 0.9 V supply the event came at
 40 us, before the reference had started, so no sample was taken and only the
 backstop xnbackup ends the hold, which had lifted the node to -0.28 V by
 100 us. The reference and hold stay pending.
+
+10.5 Model set fit against a rate-dependent level
+-------------------------------------------------
+
+The model bench fitted a set level and a latch delay from two edges, which
+makes the set rail rise with the edge rate. On the extracted second generation
+the faster edge sets lower (2.850 V at 1.333 A against 3.448 V at 0.667 A at
+tt), because lvb falls behind a fast edge and the level inverter lifts level
+partway, which opens the set stack below the static onset. The bench failed
+with a fit error at every corner. Where the faster edge sets lower, the set
+level is now fitted to that edge alone, the 1.333 A pulse of the agreement
+row, and the report prints the model's set rail at both edges. The fit of the
+edge threshold also refused a threshold that falls with clk, which it does at
+ff_cold (-0.066 V/V) and ff_hot (-0.043 V/V). Such a slope is now accepted
+down to -0.25 V/V.
+
+10.6 RC runs past their time-out under load
+-------------------------------------------
+
+The analog configuration's HBM runs on the RC netlist take about 15 minutes a
+corner on an idle core. While a models run shared the machine all three ran
+past the 20-minute time-out and the run failed. The time-out is now
+30 minutes, and CI runs the two configurations side by side.

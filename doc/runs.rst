@@ -25,6 +25,10 @@ figures:
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C).
 
+Sections 2 to 13 and 15 record the drawn first-generation clamp, before its
+detector, latch and hold were replaced. Sections 14 and 16 record the drawn
+second generation, which is the released clamp.
+
 2. HBM pulse
 ============
 

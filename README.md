@@ -104,13 +104,13 @@ standby current as below, from `benches/blocks/run.sh standby tt` and
 
 The nfet_01v8 model is characterised up to 1.95 V. Every HBM figure between
 2 V and 5 V extrapolates it and includes no snapback or breakdown. The clamp
-does not fire on an HBM pulse into a rail that is already powered, a case
-outside the specification's unpowered ESD rows (*hubshunt design failures*,
-section 7.6). The project's powered and margin rows, written for a second
-generation of the detector that is not drawn yet, therefore stand missed in
-`signoff/pending`, and the powered release row is met only because nothing
-fires (*hubshunt recorded runs*, section 15). Per-corner figures, the crossings and the runs outside CI are in
-*hubshunt recorded runs*.
+fires on a pulse into a powered rail at every corner but ss_cold, where at
+1.33 A the extracted wiring lifts clk, trig never rises and the 2 ohm header
+alone holds the rail at 4.59 V at most (*hubshunt design failures*, section
+10.1). At 2.67 A into the domain at 1.98 V it fires at every corner. The hold
+at a sagged rail, the set level at ss_cold and the model's rate dependence
+also stand open in `signoff/pending`. Per-corner figures, the crossings and
+the runs outside CI are in *hubshunt recorded runs*.
 
 ## Layout
 
@@ -169,19 +169,20 @@ off. Two configurations judge the drawn cell.
 
 | Configuration                  | Kind   | Checks                                                        | Verdict       |
 |--------------------------------|--------|---------------------------------------------------------------|---------------|
-| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the model bench, the rails bench, three planted faults | SIGNOFF OPEN |
+| `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the model bench, the rails bench, four planted faults | SIGNOFF OPEN |
 | `signoff/hubshunt_layout.toml` | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS, the LEF abstract, HBM peak rail, margin and share with RC extraction at tt, ss_hot and ff_cold | SIGNOFF OPEN |
 
-Both are OPEN because of the project's second-generation rows listed in
-`signoff/pending`, which CI prints. Every locked row of the specification is
-met.
+Both are OPEN because of the project's rows listed in `signoff/pending`, which
+CI prints. Every locked row of the specification is met.
 
-The planted faults are a driver stage drawn and netlisted at a tenth of its
-width, caught by the HBM share at three corners, the set device xnset drawn and
-netlisted at 0.7 um for 3 um, which moves the fitted set level from 2.88 V to
-4.44 V at tt and is caught by the HBM peak rail at four corners, and the VDD
-fingers' via3 rows left out of the layout, caught by the rails bench at
-59.1 mA/um.
+Four planted faults are applied by sign-off to copies of the project. A driver
+stage drawn and netlisted at a tenth of its width is caught by the HBM share,
+the VDD fingers' via3 rows left out of the layout by the rails bench, and the
+level detector bypassed in the set stack by the static onset row, which it
+fails at every corner (1.10 V to 1.27 V against 0.3 V). The set device xnset
+drawn and netlisted at 0.7 um for 3 um is not caught any more. The level
+detector decides the set, so the peak rail rises by 0.11 V at most, and the
+fault stands in `signoff/pending` as a listed miss.
 
 ## Files
 
