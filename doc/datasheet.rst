@@ -187,38 +187,65 @@ matches its schematic in LVS.
 for full-chip ESD and power-up simulations. ``make model`` compiles it with
 OpenVAF, and ngspice loads it with ``osdi``. It is continuous in time, because
 OpenVAF compiles cross, timer, transition, idtmod and absdelay but simulates
-them wrongly. The states are clk, the latch state s (0 reset, 1 set), hold,
-two driver stages and the gate. With V the rail and rise(x) = (1 + tanh(x /
-0.05 V)) / 2, they obey:
+them wrongly. Every state is a node voltage on 1 pF. The states are clk, the
+edge sense e and the level h (0 low, 1 high), the latch state s (0 reset,
+1 set), hold, two driver stages and the gate. With V the rail,
+rise(x, w) = (1 + tanh(x / w)) / 2 with w = 0.05 V where no width is given,
+and sp(x, w) = w ln(1 + exp(x / w)), they obey:
 
 .. code-block:: text
 
-    clk       d clk/dt  = clk_couple dV/dt + clk_slew tanh((V - clk) / clk_linear)
-    trig      trig      = V (1 - rise(clk - trig_trip V))
+    clk       d clk/dt = clk_couple dV/dt + clk_slew tanh((V - clk) / clk_linear)
+                         + clk_reset (1 - s)(V - clk)
+    sense     lag de/dt = rise(V - clk - edge_trip - edge_body clk) - e
+              lag   = max(edge_time rise(clk - 1 V, 0.1 V), 10 ps)
+              trig  = V e
+    level     20 ps dh/dt = rise(V - set_level + set_hysteresis h) - h
     latch     set_time ds/dt = set (1 - s) - (1 - set)(reset + dead) s + 4 s (1 - s)(s - 1/2)
-              set   = rise(trig - set_level)
-              reset = rise(hold - hold_level), with a 0.02 V width
+              set   = e h
+              reset = rise(hold - hold_level, 0.02 V)
               dead  = rise(0.2 V - V)
-    hold      d hold/dt = hold_slope tanh((V - hold) / clk_linear) - rise(trig - 0.6 V) hold / 1 ns
+    hold      d hold/dt = hold_couple dV/dt
+                          + hold_slope (max(V, 0.01 V) / 1.8 V)^hold_power tanh((V - hold) / clk_linear)
+                          - rise(trig - 0.6 V) hold / 0.2 ns + sp(-0.45 V - hold, 0.01 V) / 0.2 ns
     driver    tau_s dx1/dt = V rise(s - 1/2) - x1
               tau_s dx2/dt = V rise(x1 - V/2) - x2
               tau_o dVg/dt = V rise(x2 - V/2) - Vg
-              tau_o = (driver_delay - driver_start) / ln 1.8
-              tau_s = (driver_delay / ln 2 - tau_o) / 2
-    array     veff  = 2 n vt ln(1 + exp((Vg - array_vth + array_eta V) / (2 n vt)))
-              on(Vg) = array_k veff^alpha / (1 + array_theta veff) tanh(V / (array_knee veff + 0.05 V))
-                       (1 + array_lambda V + array_impact exp(-array_field / V))
-              I     = on(Vg) - on(0) + off_current (V / 1.8 V)^off_power + rail_capacitance dV/dt
+              tau_o = max(driver_delay - driver_start, 0.1 ps) / ln 1.8
+              tau_s = max((driver_delay / ln 2 - tau_o) / 2, 0.1 ps)
+    array     veff  = sp(Vg - array_vth + array_eta V, 2 array_n vt)
+              on(Vg) = array_k veff^array_alpha / (1 + array_theta veff)
+                       tanh(V / (array_knee veff + 0.05 V))
+                       (1 + array_lambda V + array_impact exp(-array_field / max(V, 0.05 V)))
+              I     = on(Vg) - on(0) + off_current (max(V, 0) / 1.8 V)^off_power
+                      + rail_capacitance dV/dt
 
 The detector's clk is charged by the reference current into its capacitance,
-clk_slew being their ratio, and takes clk_couple of every rail edge through its
-capacitance to the rail. The latch is a continuous bistable state that trig
-sets and hold resets. Each driver inverter switches at half the rail and
-then slews as a first-order lag. The dead-rail term resets the latch below
-0.2 V, as the transistor latch powers up reset, and keeps the start point a
-single solution. The array's on-state term is fitted from 10 mA up and does not
-reach the off state, so its value at a grounded gate is taken off and the off
-current of the whole clamp, fitted at a grounded gate, put in.
+clk_slew being their ratio, and takes clk_couple of every rail edge through
+its capacitance to the rail. While the latch is reset the reset pull-up also
+draws clk to the rail, clk_reset being its conductance over that capacitance.
+The edge sense rises once the rail stands edge_trip above clk, plus edge_body
+of clk for the body effect of the NMOS diode. edge_body can be negative at the
+ff corners, where the threshold falls slightly as clk rises. With clk high, as
+on a powered rail where the sink holds sense at VSS, the sense follows after a
+lag of edge_time. On an unpowered rail the edge itself precharges sense, and
+the sense follows within the 10 ps floor.
+
+The level detector is high above set_level on a rising rail and low again
+set_hysteresis below it, and its own 20 ps lag keeps the hysteresis a state.
+The latch is a continuous bistable state. It sets only while the edge sense
+and the level are both high, as the level detector gates the set stack, and
+hold resets it. The dead-rail term resets the latch below 0.2 V, as the
+transistor latch powers up reset, and keeps the start point a single solution.
+
+The hold node charges at hold_slope at a 1.8 V rail, scaled by a power of the
+rail for the sampled bias, and takes hold_couple of every rail edge through
+its capacitor to the rail. trig above 0.6 V clears it. A falling rail pulls
+hold below VSS until the drain junction of the clear device conducts at
+0.45 V. Each driver inverter switches at half the rail and then slews as a
+first-order lag. The array's on-state term is fitted from 10 mA up and does
+not reach the off state, so its value at a grounded gate is taken off and the
+off current of the whole clamp, fitted at a grounded gate, put in.
 
 7.2 Fit
 -------
@@ -232,31 +259,60 @@ and shares no results with other benches. The block runs are these:
 ==========  ================================================  ===============================
 Run         Stimulus                                          Parameters
 ==========  ================================================  ===============================
-array       gate forced from 0 V to 5 V, ONB held at the       array_* (points of 10 mA or more,
-            rail, rail swept 0 V to 5 V                        gate at most 3 V and the rail),
-                                                               off_* (grounded gate)
-edges       ONB stepped low at fixed rails of 2.5, 3.5 and     driver_start, driver_delay
-            4.5 V                                              (10 % and 50 % of the gate)
-edges       rail ramped at 0.5 V/ns and 2 V/ns, nothing        set_level, set_time (rail at
-            forced                                             half set), rail_capacitance
-reset       latch set by a rail and trig pulse, hold forced    hold_level
-            from 0 V to the supply in 2 us
-slow        10 ns power-up, a 0.5 V rail step at 25 us         clk_couple, clk_slew,
-                                                               clk_linear, trig_trip
-slow        trig pulse at 20 us with the rail steady           hold_slope
+array       gate forced from 0 V to 5 V, ONB held at the      array_* (points of 10 mA or more,
+            rail, rail swept 0 V to 5 V                       gate at most 3 V and the rail),
+                                                              off_* (grounded gate, rail
+                                                              0.2 V to 2.4 V)
+edges       ONB stepped low at fixed rails of 2.5, 3.5 and    driver_start, driver_delay
+            4.5 V                                             (10 % and 50 % of the gate)
+edges       0.667 A and 1.333 A ramped in 10 ns into 500 pF,  set_level, set_time (rail at
+            the rising edge of the HBM pulse, nothing forced  half set), rail_capacitance
+                                                              (charge from 1 V to 2 V)
+thresholds  rail held at vdd + 0.5 V and vdd + 2 V, clk       edge_trip, edge_body (rail to
+            forced down from the rail at 1 V/us, ONB high     clk at half trig)
+thresholds  rail ramped from vdd to 4.5 V and back at         set_hysteresis (rails at which
+            1 V/us, clk at VSS, ONB high                      the level rises and falls)
+reset       latch set by a 4 V rail and trig pulse, hold      hold_level
+            forced from 0 V to the supply in 2 us
+slow        10 ns power-up, a 0.5 V rail step at 25 us,       clk_couple, clk_slew,
+            latch held set                                    clk_linear
+slow        the same step, latch free                         clk_reset
+slow        clk held at the rail, a 3 V rail edge at          edge_time
+            0.5 V/ns at 27 us
+slow        trig pulse at 20 us, rail steady at the supply    hold_slope, hold_power
+            and at 1.1 V
+slow        rail at 1.1 V stepped down by 0.25 V at 24.2 us   hold_couple
 ==========  ================================================  ===============================
 
-It then runs the hbm stimulus on the transistors and on the model and prints
-peak_error_pct, the difference of their peak rails over the first
-microsecond relative to the transistors', with every fitted parameter. The
-fitted parameters at each corner are given in the table below.
+set_level and set_time are fitted so that the model's latch, integrated with
+the level's own lag and the fitted hysteresis, half sets at the rails of both
+edges. On the extracted level detector a fast edge lifts the level output
+partway and opens the set stack below the static level, so the faster edge
+can set the lower. Where it sets more than 0.06 V below the slower one,
+set_level is fitted to the 1.333 A edge alone and set_time is held at its
+10 ps floor.
+
+It then runs the hbm stimulus at 1.333 A on the transistors and on the model
+and prints peak_error_pct, the difference of their peak rails over the first
+microsecond relative to the transistors', with every fitted parameter and the
+model's set rails under both edges. The fitted parameters at each corner are
+given in the table below.
 
 .. include:: model_parameters.rst
 
-The model's peak rail is 1.2 % to 2.1 % above the transistors' at 1.33 A. The
-model range is the HBM edge between the two set ramps. At 2.0 A the model reads
-2.0 % to 3.4 % high, and at 2.67 A 2.7 % to 4.4 % high, because the rail edge
-is then faster than the faster set ramp (*hubshunt recorded runs*, section 11).
+.. figures from the release run
+
+The model's peak rail differs from the transistors' by XXX % to XXX % at
+1.33 A.
+
+The model follows the set level only at the 1.33 A edge of its agreement row.
+The transistors' set level falls as the edge gets faster (3.451 V at 0.5 A,
+3.099 V at 1.0 A, 2.850 V at 1.333 A and 2.721 V at 2.0 A, extracted netlist
+at tt), which a fixed level with hysteresis cannot follow. Below 1.333 A the
+model therefore sets up to about 0.6 V low at tt. Under the slower 0.667 A
+edge the transistors set at 3.448 V and the model at 2.837 V (the model bench
+at tt, extracted netlist with the 100 fF detector capacitor). Above
+1.333 A the transistors set lower still, so the model sets late there.
 
 7.3 Records on the model
 ------------------------
@@ -264,7 +320,9 @@ is then faster than the faster set ramp (*hubshunt recorded runs*, section 11).
 Records too long for CI run on the model fitted at each corner by a fresh
 model bench (``make records-hbm`` and ``make records-wake``,
 ``measure/records.py``). The first table gives the peak rail over the HBM
-levels.
+levels. Every level up to 2 kV lies at or below the 1.33 A edge at which the
+set level is fitted, so below 2 kV the model sets early and its peak rail is
+expected to read low (section 7.2).
 
 .. include:: records_hbm.rst
 
@@ -273,11 +331,13 @@ The second table gives a 10 ns wake followed by a second one after 1 us to
 
 .. include:: records_wake.rst
 
+.. figures from the release run
+
 On the model no wake sets the latch at any gap, corner or supply, because the
-fitted set level (2.71 V to 2.96 V) lies above the highest supply. The model's
-current after a wake is the charging current of its 3.4 pF rail capacitance,
-so it falls below 10 uA within 21 ns. The transistors release later, in
-0.015 us to 0.355 us over the wake rows, while they draw tens of microamperes
+fitted set level (XXX V to XXX V) lies above the highest supply. The model's
+current after a wake is the charging current of its XXX pF rail capacitance,
+so it falls below 10 uA within XXX ns. The transistors release later, in
+XXX us to XXX us over the wake rows, while they draw tens of microamperes
 for the first few hundred nanoseconds (section 5), a start-up current that the
 model leaves out.
 
