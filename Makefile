@@ -116,8 +116,9 @@ tables:
 # cards reads the same release run as tables.
 RUN_DIR   ?= build/signoff/hubshunt
 CARDS_DIR ?= model/cards
+CORNERS   ?= tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: cards
 
 cards:
-	$(PYTHON) model/cards.py --run $(RUN_DIR) --name "$(RUN)" --out $(CARDS_DIR)
+	$(PYTHON) model/cards.py --run $(RUN_DIR) --name "$(RUN)" --out $(CARDS_DIR) --corners $(CORNERS)

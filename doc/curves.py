@@ -200,7 +200,7 @@ def save(figure, name, title, footnote):
 #------------------------------------------------------------------------------
 def plot_hbm():
     with ThreadPoolExecutor(len(CORNERS)) as pool:
-        runs = list(pool.map(lambda corner: simulate("hbm", corner), CORNERS))
+        runs = list(pool.map(lambda corner: simulate("hbm", corner, missed_only=True), CORNERS))
     worst = max(runs, key=lambda run: run.figure("peak_rail_v"))
     shown = list(dict.fromkeys([runs[0], worst]))
     with ThreadPoolExecutor(len(shown)) as pool:

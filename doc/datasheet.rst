@@ -85,8 +85,8 @@ HBM pulse into the unpowered rail             1.333     2.0       A
 Supply ripple, PRBS9 at 500 Mb/s              0.6                 V pp
 ==================================  ========  ========  ========  ======
 
-The 2.0 A pulse (3 kV) is held by the project's own rows, and 2.67 A (4 kV)
-was run once outside CI (*hubshunt recorded runs*, section 2).
+The 2.0 A pulse (3 kV) is held by the project's own rows, and so is a 2.67 A
+(4 kV) pulse into the domain powered at 1.98 V.
 
 4. Electrical characteristics
 =============================
@@ -105,13 +105,14 @@ project's own rows, which follow the locked rows.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). With resistance
-extracted as well (``signoff run signoff/hubshunt_layout.toml``), the HBM peak
-rail is 4.127 V at ss_hot. The schematic, without wiring, gives a peak rail
-0.3 V lower (3.691 V at ss_hot), and the README lists every schematic figure
-beside the extracted one.
+extracted as well (``signoff run signoff/hubshunt_layout.toml``, which runs
+tt, ss_hot and ff_cold), the HBM peak rail is 4.187 V at ff_cold. The model
+row was not measured at ff_hot in the release run (section 7.2).
 
-Standby current at ff_hot (1.98 V, 85 C) is 594.9 nA, of which the array's
-off-state leakage is 263.4 nA and the bias generator's 145.5 nA.
+Standby current at ff_hot (1.98 V, 85 C) is 668.7 nA. In the standby block
+testbench at ff_hot the array's off-state leakage is 263.4 nA, the delay
+block's 162.6 nA and the bias generator's 145.5 nA (*hubshunt block
+testbenches*).
 
 5. Typical curves
 =================
@@ -122,17 +123,16 @@ on the extracted netlist.
 
 .. figure:: curve_hbm.png
 
-   Rail and gate under the 1.33 A HBM pulse at tt and at ss_hot, the worst
-   corner. The peak comes as the array turns on, 0.5 ns after the latch sets
-   at a rail of about 3.2 V. At the current's peak (10 ns) the array holds the
-   rail near 1.7 V.
+   Rail and gate under the 1.33 A HBM pulse at tt and at ss_cold, the worst
+   corner. The peak comes as the array turns on, shortly after the latch sets
+   at a rail of 2.86 V at tt and 3.85 V at ss_cold.
 
 .. figure:: curve_powered.png
 
    Rail and clamp current under a 2.67 A pulse into the domain powered at
-   1.98 V through its 2 ohm header, at tt and ss_cold. The drawn clamp does not
-   fire (2 mA at most), and the header and the decoupling hold the rail at
-   7.2 V, above the 5.0 V limit of the project's powered row.
+   1.98 V through its 2 ohm header, at tt and ss_cold. The clamp fires and
+   holds the rail at 4.50 V and 4.86 V, and lets go within a few microseconds
+   with the supply on.
 
 .. figure:: curve_wake.png
 
@@ -161,17 +161,21 @@ on the extracted netlist.
 6. Layout
 =========
 
-The clamp is one Magic cell, hubshunt, of 55.5 um by 105.7 um (5868 um2),
+The clamp is one Magic cell, hubshunt, of 60.2 um by 142.5 um (8578 um2),
 drawn by ``layout/hubshunt.tcl`` from the kit's device generators. The 60
 array units sit in an 8 by 8 grid with the four centre slots empty, so that a
-met2 H-tree feeds every unit gate through the same path (0.25 % spread,
+met2 H-tree feeds every unit gate through the same path (0.19 % spread,
 0.050 ns to the farthest finger). Drains and sources are strapped on met3 and
 met4 fingers to the VDD bus on the left and the VSS bus on the right, with an
-effective series resistance of 0.0227 ohm and 0.0223 ohm at 1.33 A. The
+effective series resistance of 0.0226 ohm and 0.0223 ohm at 1.33 A. The
 control strip above the array holds the bias, detector, delay and driver
 blocks in their own tap rings, the reference pair in a common-centroid row and
-the PMOS mirrors in one row. The cell is clean in KLayout's and Magic's DRC and
-matches its schematic in LVS.
+the PMOS mirrors in one row. The level detector, the sampled hold and the
+larger detector capacitors of the second generation made the strip 37 um
+taller and the cell 4.7 um wider than the first generation's 5868 um2. The
+cell is clean in KLayout's and Magic's DRC and matches its schematic in LVS,
+and ``make layout`` writes its LEF abstract (``build/layout/hubshunt.lef``),
+which passes the analog configuration's LEF check.
 
 .. figure:: hubshunt_layout.png
 
@@ -279,9 +283,9 @@ slow        10 ns power-up, a 0.5 V rail step at 25 us,       clk_couple, clk_sl
 slow        the same step, latch free                         clk_reset
 slow        clk held at the rail, a 3 V rail edge at          edge_time
             0.5 V/ns at 27 us
-slow        trig pulse at 20 us, rail steady at the supply    hold_slope, hold_power
-            and at 1.1 V
-slow        rail at 1.1 V stepped down by 0.25 V at 24.2 us   hold_couple
+slow        trig pulse at 20 us, rail steady at the supply    hold_slope
+low         the same trig pulse with the rail at 1.1 V, then  hold_power, hold_couple
+            stepped down by 0.25 V at 24.2 us
 ==========  ================================================  ===============================
 
 set_level and set_time are fitted so that the model's latch, integrated with
@@ -300,10 +304,11 @@ given in the table below.
 
 .. include:: model_parameters.rst
 
-.. figures from the release run
-
-The model's peak rail differs from the transistors' by XXX % to XXX % at
-1.33 A.
+In the release run the model's peak rail differs from the transistors' by
+0.04 % to 2.54 % at 1.33 A at tt, ss_cold, ss_hot and ff_cold. At ff_hot the
+slow block run did not finish within the bench's 30-minute time-out, so that
+corner has no fit, no figure and no card, and the row stands in
+``signoff/pending``.
 
 The model follows the set level only at the 1.33 A edge of its agreement row.
 The transistors' set level falls as the edge gets faster (3.451 V at 0.5 A,
@@ -319,27 +324,12 @@ at tt, extracted netlist with the 100 fF detector capacitor). Above
 
 Records too long for CI run on the model fitted at each corner by a fresh
 model bench (``make records-hbm`` and ``make records-wake``,
-``measure/records.py``). The first table gives the peak rail over the HBM
-levels. Every level up to 2 kV lies at or below the 1.33 A edge at which the
-set level is fitted, so below 2 kV the model sets early and its peak rail is
-expected to read low (section 7.2).
-
-.. include:: records_hbm.rst
-
-The second table gives a 10 ns wake followed by a second one after 1 us to
-10 ms, both supplies.
-
-.. include:: records_wake.rst
-
-.. figures from the release run
-
-On the model no wake sets the latch at any gap, corner or supply, because the
-fitted set level (XXX V to XXX V) lies above the highest supply. The model's
-current after a wake is the charging current of its XXX pF rail capacitance,
-so it falls below 10 uA within XXX ns. The transistors release later, in
-XXX us to XXX us over the wake rows, while they draw tens of microamperes
-for the first few hundred nanoseconds (section 5), a start-up current that the
-model leaves out.
+``measure/records.py``). They have not been rerun on the second-generation
+model, so ``doc/records_hbm.rst`` and ``doc/records_wake.rst`` still hold the
+first generation's records and are not part of this datasheet. Every HBM level
+up to 2 kV lies at or below the 1.33 A edge at which the set level is fitted,
+so on the second-generation model below 2 kV the latch is expected to set
+early and the peak rail to read low (section 7.2).
 
 8. Verification
 ===============
@@ -348,8 +338,8 @@ model leaves out.
 ``signoff run`` on both configurations. ``signoff/hubshunt.toml`` judges every
 locked and project row on the extracted netlist at the five corners, both
 supplies where a row names them, and 40 fixed-seed mismatch samples for the
-ramp at ff_hot and ss_cold, the wake at ss_cold and the bias start-up at
-ss_cold. ``signoff/hubshunt_layout.toml`` holds the drawn cell to DRC, LVS and
+ramp at ff_hot and ss_cold, the wake at ss_cold, the bias start-up at
+ss_cold, and the static onset and the ONB decision at ff_hot. ``signoff/hubshunt_layout.toml`` holds the drawn cell to DRC, LVS and
 the HBM peak rail with RC extraction at tt, ss_hot and ff_cold. The crossings
 (ss at 1.98 V, ff at 1.62 V, and the wiring scaled by 0.8 and 1.2 in place of
 the kit's capacitance corners, which leave Magic's wiring unchanged) were run
@@ -361,7 +351,7 @@ rail, the clamp's peak current and the release at every corner and both
 supplies. The wake bench adds a static onset row at 2.35 V, and the HBM bench
 margin rows on the set rail and the peak rail. The rows that the drawn clamp
 misses are listed in ``signoff/pending``, and the figures of every new row are
-in *hubshunt recorded runs*, section 15.
+in *hubshunt recorded runs*, section 16.
 
 Four planted faults, each a patch applied by sign-off to a copy of the
 project, must each fail the row given below.
@@ -375,7 +365,7 @@ project, must each fail the row given below.
      - Caught by
    * - driver_pmos_width
      - last driver PMOS drawn and netlisted at a tenth of its width
-     - hbm_clamp_share at three corners
+     - hbm_clamp_share at two corners (86.11 % at ss_cold)
    * - set_nmos_width
      - set device xnset drawn and netlisted at 0.7 um for 3 um
      - not caught, a listed miss in ``signoff/pending``: the peak rail rises
@@ -397,25 +387,22 @@ flow.
 - nfet_01v8 and pfet_01v8 are characterised up to 1.95 V. Every HBM figure
   between 2 V and 5 V extrapolates the models, which contain no snapback or
   breakdown.
-- Sign-off extracts capacitance only. The HBM testbench was rerun with the
-  rails' series resistance (0.0227 ohm and 0.0223 ohm), which moved the peak
-  rail by 4 mV at most, and the analog configuration, which extracts the
-  distributed resistance, gives 4.127 V at worst.
-- The clamp does not fire on an HBM pulse into a rail that is already powered,
-  which lies outside the specification's unpowered rows (*hubshunt design
-  failures*, section 7.6). The supply's path through the 2 ohm header then
-  holds the rail at 4.24 V to 4.60 V under 1.33 A, and a 2.67 A pulse into the
-  domain at 1.98 V reaches 7.22 V (powered_hbm, *hubshunt recorded runs*,
-  section 15). The project's rows for these cases stand missed in
-  ``signoff/pending`` until the second-generation detector is drawn. The model does not fire either, and peaks at
-  4.42 V at tt (a scratch testbench on the model bench's tt card).
-- The model's hold node starts from 0 V. In the transistors a rail that falls
-  back from 4 V pulled hold to -0.37 V first (the model bench's hold run before
-  it was changed), so where the rail is held up after an event the model's
-  on-time is expected to be shorter than the transistors'. Under the unpowered
-  HBM pulse the rail itself falls below 0.2 V about 2 us after the pulse on
-  both the transistors and the model (tt, both run to 80 us in scratch copies
-  of the hbm decks), so the pulse and not the hold timer ends the event there.
-- The model has no reference start-up, so its pull-up and detector currents
-  are present from the first instant, and its driver delay is the mean over
-  rails of 2.5 V to 4.5 V.
+- Sign-off extracts capacitance only. The analog configuration, which
+  extracts the distributed resistance, gives a peak rail of 4.187 V at worst
+  (ff_cold) at the three corners that it runs.
+- At ss_cold the clamp does not fire on a 1.33 A pulse into the powered
+  domain (2.8 mA at 1.62 V and 3.0 mA at 1.98 V), because the extracted wiring
+  lifts clk on the edge. The 2 ohm header then holds the rail at 4.23 V and
+  4.59 V. A 2.67 A pulse fires it at every corner (*hubshunt design failures*,
+  section 10.1).
+- The level detector's onset is highest at ss_cold, where the unpowered HBM
+  pulse sets the latch at a 3.85 V rail and the rail peaks at 4.58 V. A pad
+  diode network around the clamp has 0.42 V left under the 5.0 V limit there.
+- At a rail sagged to 0.8 V the hold lasts 39.3 us at ss_cold and 15.9 us at
+  ff_cold in the delay block testbench, against the aim of 1 us to 10 us. An
+  event at a 0.9 V supply before the reference has started takes no bias
+  sample, and only the backstop ends the hold, after more than 100 us.
+- The model follows the set level only at the 1.33 A edge of its agreement
+  row (section 7.2). It has no reference start-up, so its pull-up and detector
+  currents are present from the first instant, and its driver delay is the
+  mean over rails of 2.5 V to 4.5 V.

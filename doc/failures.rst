@@ -692,6 +692,12 @@ edge threshold also refused a threshold that falls with clk, which it does at
 ff_cold (-0.066 V/V) and ff_hot (-0.043 V/V). Such a slope is now accepted
 down to -0.25 V/V.
 
+At ff_hot the bench's slow run, five clamps on one deck with pulse trains that
+force breakpoints over the fast edges, did not finish within its 30-minute
+time-out, and its memory grew by about 0.5 GB a minute. The same deck without
+the clamp on the sagged 1.1 V rail ended in 5 minutes. That clamp now runs in
+a deck of its own without the pulse trains.
+
 10.6 RC runs past their time-out under load
 -------------------------------------------
 

@@ -313,27 +313,33 @@ layout_vdd_finger_vias  rails_vdd_density_m34    59.1 mA/um against 50
 14. Release run
 ===============
 
-The last ``signoff run signoff/hubshunt.toml --release`` ran after the
-second-generation rows were added (section 15), on the drawn first-generation
-clamp. It passed every locked row, caught the three planted faults and failed
-four of the new project rows, which stand in ``signoff/pending``. A release run
-lets nothing stay open, so its verdict is FAIL where the plain run is OPEN.
-Its spec check took 1176 s and the whole run 21 minutes on eight cores shared
-with other simulations. Its last line was:
+The last ``signoff run signoff/hubshunt.toml --release`` ran on the drawn
+second-generation clamp, before the model bench's low-rail hold run was split
+from its slow run and before the wake bench was marked as printed in
+microseconds, neither of which changes a transistor figure. It passed every
+locked row of the specification,
+caught three of the four planted faults and failed the project's rows that
+stand in ``signoff/pending`` (section 16). A release run lets nothing stay
+open, so its verdict is FAIL where the plain run is OPEN. Its spec check took
+2068 s and the whole run 35 minutes on eight cores, beside the analog
+configuration's run. Its last line was:
 
 .. code-block:: text
 
-    SIGNOFF FAIL hubshunt (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL hubshunt (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-The run before the new rows, on the same drawn clamp, ended
+The release run before the second generation, on the drawn first-generation
+clamp with the second-generation rows added, ended ``SIGNOFF FAIL hubshunt
+(not signed off): 2 passed; failed: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals``, and the one before the new rows ended
 ``SIGNOFF PASS hubshunt: 3 passed; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals``.
 
-15. Second-generation rows on the drawn clamp
-=============================================
+15. Second-generation rows on the drawn first generation
+========================================================
 
 The rows of the second generation were run on the drawn first-generation clamp
-in the release run of section 14 (extracted netlist, every corner). The
+in its last release run (extracted netlist, every corner). The
 powered_hbm bench wakes the domain through the 2 ohm header with its 500 pF,
 applies the pulse at 20 us and runs to 52 us.
 
@@ -356,3 +362,79 @@ held by the header, and the release row is met only because nothing was set.
 The static onset is met because a wake never sets the drawn latch. The
 second-generation detector that these rows are written for is on the schematic
 only (*hubshunt design failures*, section 9).
+
+16. Second-generation clamp
+===========================
+
+The figures below come from the release run of section 14 on the drawn
+second-generation clamp (extracted netlist, every corner, both supplies where
+a row names them), except the RC rows, which come from ``signoff run
+signoff/hubshunt_layout.toml`` (verdict SIGNOFF OPEN, the margin row pending).
+
+=================================  ==========  ====================  =======================
+Row                                Limit       Figure                Worst at
+=================================  ==========  ====================  =======================
+Powered 1.33 A, peak rail          5.0 V max   3.531 V to 4.594 V    ss_cold, 1.98 V (met)
+Powered 1.33 A, clamp current      0.5 A min   2.8 mA to 4.107 A     ss_cold, 1.62 V (missed)
+Powered 1.33 A, release            20 us max   0.038 us to 3.922 us  ss_hot, 1.98 V (met)
+Powered 2.67 A at 1.98 V, peak     5.0 V max   4.130 V to 4.861 V    ss_cold (met)
+Static onset, wake to 2.35 V       0.3 V max   0 V                   every corner (met)
+Same, 40 samples at ff_hot         0.3 V max   0 V                   every sample (met)
+ONB undecided, 40 samples ff_hot   20 ns max   1.622 ns to 1.784 ns  sample 26 (met)
+Set rail, unpowered HBM            2.8 V max   2.241 V to 3.845 V    ss_cold (missed)
+Peak rail margin, unpowered HBM    3.5 V max   2.977 V to 4.584 V    ss_cold (missed)
+HBM peak rail, RC extraction       5.0 V max   3.824 V to 4.187 V    ff_cold (met)
+Peak rail margin, RC extraction    3.5 V max   3.824 V to 4.187 V    ff_cold (missed)
+HBM clamp share, RC extraction     90 % min    96.50 % to 96.96 %    ss_hot (met)
+=================================  ==========  ====================  =======================
+
+The clamp fires on the powered 1.33 A pulse at every corner but ss_cold,
+where 2.8 mA and 3.0 mA flow at 1.62 V and 1.98 V and the header alone holds
+the rail (*hubshunt design failures*, section 10.1). At 2.67 A it fires at
+every corner. The powered release is 1.57 us to 3.92 us wherever the clamp
+fired. The unpowered peak rail at ss_cold is 4.584 V, against 4.025 V at the
+first generation's worst corner, because the level detector's onset is highest
+there (section 10.2 of the same notes). The drawn cell is 60.2 um by 142.5 um
+(8578 um2), against 5868 um2 for the first generation, and the layout
+configuration passed DRC, LVS and the LEF check.
+
+The four planted faults gave the following results in the release run.
+
+======================  =======================  ==============================
+Fault                   Row                      Figure
+======================  =======================  ==============================
+driver_pmos_width       hbm_clamp_share          86.11 % at ss_cold, 2 corners
+                                                 under 90 %
+set_nmos_width          hbm_peak_rail            not caught, 3.069 V to 4.640 V
+layout_vdd_finger_vias  rails_vdd_density_m34    59.1 mA/um against 50
+level_bypass            wake_static_onset        1.103 V to 1.265 V, every
+                                                 corner
+======================  =======================  ==============================
+
+The model on the powered_hbm stimulus, with scratch cards written by
+``model/cards.py`` from the model bench's fits at tt, ss_hot and ff_cold, and a
+scratch copy of the powered_hbm deck with the card in place of the
+transistors, gave the figures below. The model fired in every case and reads
+low, by 0.5 % to 5.0 % on the peak rail and 7 % to 17 % on the clamp current,
+because with the header fighting the pulse the edge is slower than the
+unpowered 1.33 A edge at which the model's set level is fitted. These cards
+came from the model bench before its low-rail hold run was split out (section
+10.5 of the design failures), which changes no parameter of the set or the
+array.
+
+========  =========  =======  ==========  ==========  =====  ==========  ==========
+Corner    Pulse (A)  Supply   Rail,       Rail,       Error  Clamp,      Clamp,
+                     (V)      transistors model (V)   (%)    transistors model (A)
+                              (V)                            (A)
+========  =========  =======  ==========  ==========  =====  ==========  ==========
+tt        1.333      1.62     3.947       3.833       -2.88  3.105       2.695
+tt        1.333      1.98     4.362       4.189       -3.97  3.426       3.000
+tt        2.67       1.98     4.502       4.452       -1.10  3.583       3.274
+ss_hot    1.333      1.62     3.984       3.842       -3.56  2.821       2.350
+ss_hot    1.333      1.98     4.379       4.218       -3.67  3.115       2.633
+ss_hot    2.67       1.98     4.615       4.525       -1.95  3.363       2.977
+ff_cold   1.333      1.62     3.903       3.798       -2.68  3.858       3.299
+ff_cold   1.333      1.98     4.339       4.124       -4.95  4.107       3.612
+ff_cold   2.67       1.98     4.361       4.339       -0.51  4.120       3.870
+========  =========  =======  ==========  ==========  =====  ==========  ==========
+

@@ -104,26 +104,31 @@ def typical(points):
 
 
 def characteristics(spec):
-    """One line a row. values.csv names the rows in table.md's order, which the worst
-    value of each row confirms."""
+    """One line a row. values.csv names the measured rows in table.md's order, which the
+    worst value of each row confirms. A row that table.md gives as not measured has no
+    values and is printed as such."""
     table_rows = rows_of(spec / "table.md")
     values = values_of(spec / "values.csv")
-    names = list(values)
-    if len(names) != len(table_rows):
-        raise TableError(f"{len(table_rows)} rows in table.md but {len(names)} in values.csv")
-    for name, cells in zip(names, table_rows):
-        if not cells[2] or not any(abs(value - float(cells[2])) <= 1e-3 * abs(float(cells[2])) + 1e-12
-                                   for _, value, _ in values[name]):
-            raise TableError(f"row {name} does not hold the worst value {cells[2]!r} of table.md")
+    names = iter(values)
+    measured = [cells[7] != "not measured" for cells in table_rows]
+    if sum(measured) != len(values):
+        raise TableError(f"{sum(measured)} measured rows in table.md but {len(values)} in values.csv")
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 36 10 8 8 8 6 12 12", "",
              "   * - Characteristic", "     - Limit", "     - Min", "     - Typ", "     - Max",
              "     - Unit", "     - Worst at", "     - Source"]
-    for name, cells in zip(names, table_rows):
+    for cells, is_measured in zip(table_rows, measured):
         about, limit, worst, unit, where, least, greatest, status = cells
-        points = values.get(name)
-        if not points:
-            raise TableError(f"no values for row {name}")
-        lines += [f"   * - {about}", f"     - {limit.replace('at most ', 'max ').replace('at least ', 'min ')}",
+        limit = limit.replace('at most ', 'max ').replace('at least ', 'min ')
+        if not is_measured:
+            lines += [f"   * - {about}", f"     - {limit}", "     - --", "     - --", "     - --",
+                      f"     - {unit}", "     - not measured", "     - --"]
+            continue
+        name = next(names)
+        points = values[name]
+        if not worst or not any(abs(value - float(worst)) <= 1e-3 * abs(float(worst)) + 1e-12
+                                for _, value, _ in points):
+            raise TableError(f"row {name} does not hold the worst value {worst!r} of table.md")
+        lines += [f"   * - {about}", f"     - {limit}",
                   f"     - {number(least)}", f"     - {typical(points):.4g}", f"     - {number(greatest)}",
                   f"     - {unit}", f"     - {where} ({status})", f"     - {source(name)}"]
     return lines
@@ -137,14 +142,17 @@ def model_parameters(spec):
             raise TableError(f"missing {log}")
         figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
         missing = [key for key, _, _ in MODEL_FIGURES if key not in figures]
-        if missing:
+        if missing and figures:
             raise TableError(f"{log}: no {', '.join(missing)}")
+        # An empty log is a corner whose bench gave no value, which the
+        # characteristics table shows as not measured.
         found[corner] = figures
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter", "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for key, name, unit in MODEL_FIGURES:
         lines += [f"   * - {name}", f"     - {unit}"]
-        lines += [f"     - {number(found[corner][key])}" for corner in CORNERS]
+        lines += [f"     - {number(found[corner][key]) if found[corner] else 'not measured'}"
+                  for corner in CORNERS]
     return lines
 
 

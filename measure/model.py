@@ -599,7 +599,8 @@ def threshold_figures(table):
     return edges, value_at(time, rail, up), value_at(time, rail, down)
 
 
-SLOW_COLUMNS = ("time", "rail", "clk", "clkref", "clkedge", "trig", "hold", "raillow", "holdlow")
+SLOW_COLUMNS = ("time", "rail", "clk", "clkref", "clkedge", "trig", "hold")
+LOW_COLUMNS  = ("time", "raillow", "holdlow")
 
 
 def slow_deck(hold):
@@ -607,9 +608,7 @@ def slow_deck(hold):
     set (ON and ONB at the rail), so the reset pull-up is off. A third clamp on the same
     rail has clk held at the rail as it was before the fast edge at EDGE_START, and ONB
     held at the rail, for the lag of trig. A fourth clamp gives the hold node after a
-    trig pulse that clears it, with the rail steady at the supply, and a fifth repeats
-    that with its rail lowered to HOLD_RAIL after the reference has started, then steps
-    the rail down for the share that reaches hold."""
+    trig pulse that clears it, with the rail steady at the supply."""
     up = STEP_TIME + 1e-9
     stop = max(STEP_TIME, CLEAR_TIME + 31e-9) + HOLD_WINDOW[1] + 2e-6
     trig = (f"{CLEAR_TIME:.6g} 0 {CLEAR_TIME + 1e-9:.6g} {{vdd}} {CLEAR_TIME + 30e-9:.6g} {{vdd}} "
@@ -617,9 +616,6 @@ def slow_deck(hold):
     top = EDGE_START + EDGE_RISE / EDGE_SLOPE
     held = f"pwl(0 0 10n {{vdd}} {STEP_TIME:.6g} {{vdd}} {up:.6g} {{vdd + {STEP_UP}}})"
     rail = held[:-1] + f" {EDGE_START:.6g} {{vdd + {STEP_UP}}} {top:.6g} {{vdd + {STEP_UP + EDGE_RISE}}})"
-    low = (f"pwl(0 0 10n {{vdd}} {HOLD_DROP:.6g} {{vdd}} {HOLD_DROP + 1e-6:.6g} {HOLD_RAIL} "
-           f"{HOLD_STEP:.6g} {HOLD_RAIL} {HOLD_STEP + 1e-9:.6g} {HOLD_RAIL - HOLD_DOWN})")
-    trig_low = trig.replace("{vdd}", str(HOLD_RAIL))
     # The pulse trains put a breakpoint every nanosecond for 200 ns after the
     # step, because the reset pull-up recovers clk within tens of nanoseconds,
     # and every 0.1 ns over the fast edge and the 34 ns after it.
@@ -634,9 +630,6 @@ vonbe xedge.onb 0 {rail}
 vrailh railh 0 pwl(0 0 10n {{vdd}})
 xhold railh 0 hubshunt
 vtrig xhold.trig 0 pwl(0 0 {trig})
-vraill raill 0 {low}
-xholdl raill 0 hubshunt
-vtrigl xholdl.trig 0 pwl(0 0 {trig_low})
 vstep step 0 pulse(0 1 {STEP_TIME:.6g} 1n 1n 1n 4n 50)
 rstep step 0 1k
 vedge edge 0 pulse(0 1 {EDGE_START:.6g} 0.1n 0.1n 0.1n 0.4n 100)
@@ -649,15 +642,36 @@ let clkref = v(xref.clk)
 let clkedge = v(xedge.clk)
 let trig = v(xedge.trig)
 let hold = v(xhold.{hold})
-let raillow = v(raill)
-let holdlow = v(xholdl.{hold})
 set wr_singlescale
 set wr_vecnames
 wrdata slow.dat {' '.join(SLOW_COLUMNS[1:])}
 .endc"""
 
 
-def slow_figures(table, supply, trip, body):
+def low_deck(hold):
+    """The hold node after the same trig pulse with the rail lowered to HOLD_RAIL after
+    the reference has started, then stepped down for the share that reaches hold. It runs
+    on its own, because beside the pulse trains of the slow deck this clamp made the run
+    crawl at ff_hot, which did not end within 30 minutes."""
+    stop = max(STEP_TIME, CLEAR_TIME + 31e-9) + HOLD_WINDOW[1] + 2e-6
+    trig = (f"{CLEAR_TIME:.6g} 0 {CLEAR_TIME + 1e-9:.6g} {HOLD_RAIL} {CLEAR_TIME + 30e-9:.6g} {HOLD_RAIL} "
+            f"{CLEAR_TIME + 31e-9:.6g} 0")
+    low = (f"pwl(0 0 10n {{vdd}} {HOLD_DROP:.6g} {{vdd}} {HOLD_DROP + 1e-6:.6g} {HOLD_RAIL} "
+           f"{HOLD_STEP:.6g} {HOLD_RAIL} {HOLD_STEP + 1e-9:.6g} {HOLD_RAIL - HOLD_DOWN})")
+    return f"""vraill raill 0 {low}
+xholdl raill 0 hubshunt
+vtrigl xholdl.trig 0 pwl(0 0 {trig})
+.control
+tran 10n {stop:.6g} 0 100n
+let raillow = v(raill)
+let holdlow = v(xholdl.{hold})
+set wr_singlescale
+set wr_vecnames
+wrdata low.dat {' '.join(LOW_COLUMNS[1:])}
+.endc"""
+
+
+def slow_figures(table, low, supply, trip, body):
     """Detector parameters, and the hold timer's slopes after the trig pulse and its share
     of a rail step."""
     time = table["time"]
@@ -666,13 +680,14 @@ def slow_figures(table, supply, trip, body):
                           detector["clk_linear"])
     detector |= fit_edge_time(time, table["rail"], table["clkedge"], table["trig"], trip, body,
                               EDGE_START)
-    for name in ("hold", "holdlow"):
-        if abs(value_at(time, table[name], CLEAR_TIME + 30e-9)) > 0.05:
+    holds = ((time, table["hold"], "hold"), (low["time"], low["holdlow"], "holdlow"))
+    for times, hold, name in holds:
+        if abs(value_at(times, hold, CLEAR_TIME + 30e-9)) > 0.05:
             raise FitError(f"the trig pulse did not clear {name} in the slow run")
-    slopes = [fit_hold_slope(time, table[name], CLEAR_TIME + 31e-9) for name in ("hold", "holdlow")]
-    hold = fit_hold(*slopes, supply)
-    hold |= fit_hold_couple(time, table["holdlow"], HOLD_STEP, HOLD_DOWN)
-    return detector, hold, slopes
+    slopes = [fit_hold_slope(times, hold, CLEAR_TIME + 31e-9) for times, hold, _ in holds]
+    fitted = fit_hold(*slopes, supply)
+    fitted |= fit_hold_couple(low["time"], low["holdlow"], HOLD_STEP, HOLD_DOWN)
+    return detector, fitted, slopes
 
 
 def hbm_deck(peak, clamp, gate, name):
@@ -755,7 +770,9 @@ class Bench:
 
     def slow(self, trip, body):
         self.run("slow", slow_deck(self.hold))
-        return slow_figures(self.record("slow.dat", SLOW_COLUMNS), self.supply, trip, body)
+        self.run("low", low_deck(self.hold))
+        return slow_figures(self.record("slow.dat", SLOW_COLUMNS), self.record("low.dat", LOW_COLUMNS),
+                            self.supply, trip, body)
 
     def hbm(self, peak, parameters=None):
         """Peak rail over the first microsecond, on the transistors or, with parameters, the model."""

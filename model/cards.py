@@ -53,11 +53,14 @@ def read_corner(spec, corner):
     return parameters
 
 
-def read_run(run):
+def read_run(run, corners=tables.CORNERS):
     if not (ROOT / run).is_dir():
         raise CardError(f"no run folder {run}")
+    unknown = [corner for corner in corners if corner not in tables.CORNERS]
+    if unknown or not corners:
+        raise CardError(f"unknown corners {' '.join(unknown) or '(none)'}")
     spec = ROOT / run / "spec"
-    return {corner: read_corner(spec, corner) for corner in tables.CORNERS}
+    return {corner: read_corner(spec, corner) for corner in corners}
 
 
 #------------------------------------------------------------------------------
@@ -100,10 +103,12 @@ def main(arguments=None):
     parser.add_argument("--run", default="build/signoff/hubshunt", help="sign-off run folder")
     parser.add_argument("--name", required=True, help="the command that made the run, for the header")
     parser.add_argument("--out", default="model/cards", help="folder of the cards")
+    parser.add_argument("--corners", nargs="+", default=list(tables.CORNERS),
+                        help="corners to write (default all five)")
     options = parser.parse_args(arguments)
     try:
         cards = {f"hubshunt_{corner}.lib": card(corner, parameters, options.run, options.name)
-                 for corner, parameters in read_run(options.run).items()}
+                 for corner, parameters in read_run(options.run, options.corners).items()}
     except (CardError, model.FitError, OSError) as error:
         print(f"cards.py: {error}", file=sys.stderr)
         return 1

@@ -37,70 +37,68 @@ too, and a fire with the supply on lets go within a few microseconds.
 ## Results
 
 The table below gives the drawn clamp against the specification. Every figure
-in the extracted column comes from `signoff run signoff/hubshunt.toml --release`
-on the netlist that Magic extracts from the layout (capacitance only), at tt,
-ss_cold, ss_hot, ff_cold and ff_hot and in the 40-sample runs. The model row
-compares the Verilog-A model with that extracted netlist. The schematic column
-is `signoff sim signoff/hubshunt.toml BENCH --schematic`, without wiring. Rows
-marked own are the project's. The datasheet (`doc/datasheet.rst`) gives min,
-typ and max of every row.
+comes from `signoff run signoff/hubshunt.toml --release` on the netlist that
+Magic extracts from the layout (capacitance only), at tt, ss_cold, ss_hot,
+ff_cold and ff_hot and in the 40-sample runs, except the RC row, which comes
+from `signoff run signoff/hubshunt_layout.toml`. The model row compares the
+Verilog-A model with that extracted netlist. Rows marked own are the
+project's. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every
+row, and *hubshunt recorded runs* the first generation's figures beside the
+schematic ones.
 
-| Row                                          | Limit      | Extracted | Where                   | Schematic |
-|----------------------------------------------|------------|-----------|-------------------------|-----------|
-| HBM peak rail, first 1 us                    | 5.0 V max  | 4.025 V   | ss_hot                  | 3.691 V   |
-| Same, RC extraction (analog configuration)   | 5.0 V max  | 4.127 V   | ss_hot                  |           |
-| HBM clamp share, 10 ns to 400 ns             | 90 % min   | 96.87 %   | ff_hot                  | 96.82 %   |
-| Gate peak, 100 us ramp to 1.98 V             | 0.3 V max  | 0.205 V   | ss_cold                 | 0.190 V   |
-| Same, 40 mismatch samples                    | 0.3 V max  | 0.091 V   | ff_hot, sample 17       | 0.097 V   |
-| Release after a 10 ns wake                   | 20 us max  | 0.348 us  | ss_hot, 1.62 V          | 0.343 us  |
-| Same, 40 mismatch samples                    | 20 us max  | 0.355 us  | ss_cold, sample 24      | 0.321 us  |
-| Bias start-up after a 10 ns wake             | 20 us max  | 10.63 us  | ss_cold, 1.62 V         | 9.92 us   |
-| Gate peak under PRBS9 ripple                 | 0.3 V max  | 0.052 V   | ss_hot                  | 0.045 V   |
-| Standby current                              | 250 nA max | 136.0 nA  | tt                      | 125.1 nA  |
-| Standby current at ff_hot, reported          | none       | 594.9 nA  | ff_hot, 1.98 V, 85 C    | 573.7 nA  |
-| Release at tt (stretch)                      | 5 us max   | 0.242 us  | tt, 1.8 V               | 0.235 us  |
-| Area, reported                               | none       | 5868 um2  | 55.5 um x 105.7 um      |           |
-| Model against transistors (model)            | 5 % max    | 2.10 %    | ss_hot                  |           |
-| Gate peak, 20 us ramp (own)                  | 0.3 V max  | 0.227 V   | ss_cold                 | 0.213 V   |
-| Gate peak, 100 us ramp, 40 samples (own)     | 0.3 V max  | 0.209 V   | ss_cold, sample 31      | 0.195 V   |
-| Release, second wake after 2 us (own)        | 20 us max  | 0.206 us  | ss_hot, 1.62 V          | 0.220 us  |
-| Release, second wake after 10 ms (own)       | 20 us max  | 0.345 us  | ss_hot, 1.62 V          | 0.338 us  |
-| ONB undecided, 10 ns wake (own)              | 20 ns max  | 3.06 ns   | ss_cold, 1.62 V         | 1.87 ns   |
-| Same, 40 samples at 1.98 V (own)             | 20 ns max  | 2.66 ns   | ss_cold, sample 31      | 1.81 ns   |
-| ONB undecided, second wakes (own)            | 20 ns max  | 2.84 ns   | ss_cold, 1.62 V, 10 ms  | 5.54 ns   |
-| Bias start-up, 40 samples, both supplies (own) | 20 us max | 15.01 us | ss_cold, 1.62 V, sample 13 | 16.22 us |
-| Standby current at ff_hot (own)              | 1 uA max   | 594.9 nA  | ff_hot                  | 573.7 nA  |
-| HBM peak rail at 2.0 A (own)                 | 5.0 V max  | 4.261 V   | ss_hot                  | 3.863 V   |
-| HBM clamp share at 2.0 A (own)               | 90 % min   | 96.36 %   | ff_hot                  | 97.27 %   |
-| Rail series resistance, VDD and VSS (own)    | 0.1 ohm max | 0.0227 ohm | VDD                  |           |
-| Rail current density, met1 and met2 (own)    | 25 mA/um max | 9.74 mA/um | VDD                 |           |
-| Rail current density, met3 and met4 (own)    | 50 mA/um max | 31.6 mA/um | VDD                 |           |
-| Gate feed spread between units (own)         | 10 % max   | 0.25 %    |                         |           |
-| Gate feed time constant, farthest finger (own) | 0.1 ns max | 0.050 ns |                        |           |
-| Powered 1.33 A, peak rail (own)              | 5.0 V max  | 4.598 V   | ss_cold, 1.98 V         |           |
-| Powered 1.33 A, clamp peak current (own)     | 0.5 A min  | 0.89 mA, missed | ss_cold, 1.98 V   |           |
-| Powered 1.33 A, release (own)                | 20 us max  | 0.258 us  | ss_cold, 1.62 V         |           |
-| Powered 2.67 A at 1.98 V, peak rail (own)    | 5.0 V max  | 7.216 V, missed | ff_cold           |           |
-| Static onset, gate peak after a wake to 2.35 V (own) | 0.3 V max | 0 V | every corner and 40 samples at ff_hot | |
-| ONB undecided, 40 samples at ff_hot, 1.98 V (own) | 20 ns max | 1.352 ns | sample 18          |           |
-| Set rail, unpowered HBM, margin (own)        | 2.8 V max  | 3.272 V, missed | ss_hot            |           |
-| HBM peak rail, margin (own)                  | 3.5 V max  | 4.025 V, missed | ss_hot            |           |
-| Same, RC extraction, margin (own)            | 3.5 V max  | 4.127 V, missed | ss_hot            |           |
+| Row                                          | Limit      | Extracted | Where                   |
+|----------------------------------------------|------------|-----------|-------------------------|
+| HBM peak rail, first 1 us                    | 5.0 V max  | 4.584 V   | ss_cold                 |
+| Same, RC extraction (analog configuration)   | 5.0 V max  | 4.187 V   | ff_cold (tt, ss_hot and ff_cold only) |
+| HBM clamp share, 10 ns to 400 ns             | 90 % min   | 96.92 %   | ff_hot                  |
+| Gate peak, 100 us ramp to 1.98 V             | 0.3 V max  | 0.207 V   | ss_cold                 |
+| Same, 40 mismatch samples                    | 0.3 V max  | 0.096 V   | ff_hot, sample 11       |
+| Release after a 10 ns wake                   | 20 us max  | 0.619 us  | ff_cold, 1.98 V         |
+| Same, 40 mismatch samples                    | 20 us max  | 0.031 us  | ss_cold, sample 35      |
+| Bias start-up after a 10 ns wake             | 20 us max  | 9.47 us   | ss_hot, 1.62 V          |
+| Gate peak under PRBS9 ripple                 | 0.3 V max  | 0.052 V   | ss_hot                  |
+| Standby current                              | 250 nA max | 169.0 nA  | tt                      |
+| Standby current at ff_hot, reported          | none       | 668.7 nA  | ff_hot, 1.98 V, 85 C    |
+| Release at tt (stretch)                      | 5 us max   | 0.367 us  | tt, 1.8 V               |
+| Area, reported                               | none       | 8578 um2  | 60.2 um x 142.5 um      |
+| Model against transistors (model)            | 5 % max    | 2.54 %, ff_hot not measured | tt      |
+| Gate peak, 20 us ramp (own)                  | 0.3 V max  | 0.230 V   | ss_cold                 |
+| Gate peak, 100 us ramp, 40 samples (own)     | 0.3 V max  | 0.212 V   | ss_cold, sample 19      |
+| Release, second wake after 2 us (own)        | 20 us max  | 0.251 us  | ff_hot, 1.62 V          |
+| Release, second wake after 10 ms (own)       | 20 us max  | 0.358 us  | ff_hot, 1.62 V          |
+| ONB undecided, 10 ns wake (own)              | 20 ns max  | 3.85 ns   | ss_cold, 1.62 V         |
+| Same, 40 samples at 1.98 V (own)             | 20 ns max  | 3.56 ns   | ss_cold, sample 8       |
+| ONB undecided, second wakes (own)            | 20 ns max  | 3.59 ns   | ss_cold, 1.62 V, 10 ms  |
+| Bias start-up, 40 samples, both supplies (own) | 20 us max | 15.45 us | ss_cold, 1.62 V, sample 2 |
+| Standby current at ff_hot (own)              | 1 uA max   | 668.7 nA  | ff_hot                  |
+| HBM peak rail at 2.0 A (own)                 | 5.0 V max  | 4.401 V   | ss_cold                 |
+| HBM clamp share at 2.0 A (own)               | 90 % min   | 96.40 %   | ss_hot                  |
+| Rail series resistance, VDD and VSS (own)    | 0.1 ohm max | 0.0226 ohm | VDD                  |
+| Rail current density, met1 and met2 (own)    | 25 mA/um max | 9.74 mA/um | VDD                 |
+| Rail current density, met3 and met4 (own)    | 50 mA/um max | 31.8 mA/um | VDD                 |
+| Gate feed spread between units (own)         | 10 % max   | 0.19 %    |                         |
+| Gate feed time constant, farthest finger (own) | 0.1 ns max | 0.050 ns |                        |
+| Powered 1.33 A, peak rail (own)              | 5.0 V max  | 4.594 V   | ss_cold, 1.98 V         |
+| Powered 1.33 A, clamp peak current (own)     | 0.5 A min  | 2.8 mA, missed | ss_cold, 1.62 V (2.60 A to 4.11 A elsewhere) |
+| Powered 1.33 A, release (own)                | 20 us max  | 3.92 us   | ss_hot, 1.98 V          |
+| Powered 2.67 A at 1.98 V, peak rail (own)    | 5.0 V max  | 4.861 V   | ss_cold                 |
+| Static onset, gate peak after a wake to 2.35 V (own) | 0.3 V max | 0 V | every corner and 40 samples at ff_hot |
+| ONB undecided, 40 samples at ff_hot, 1.98 V (own) | 20 ns max | 1.78 ns | sample 26           |
+| Set rail, unpowered HBM, margin (own)        | 2.8 V max  | 3.845 V, missed | ss_cold           |
+| HBM peak rail, margin (own)                  | 3.5 V max  | 4.584 V, missed | ss_cold           |
+| Same, RC extraction, margin (own)            | 3.5 V max  | 4.187 V, missed | ff_cold           |
 
-At 2.67 A (4 kV), run outside CI with
-`signoff sim signoff/hubshunt.toml hbm_margin --at ipeak=2.67`, the peak rail is
-4.463 V at worst (ss_hot) and the least share 96.41 %. The blocks draw the
-standby current as below, from `benches/blocks/run.sh standby tt` and
-`standby ff_hot` (schematic with the extracted wiring loads).
+The blocks draw the standby current as below, from
+`benches/blocks/run.sh all` (schematic with the extracted wiring loads).
 
 | Block    | tt (nA) | ff_hot (nA) |
 |----------|---------|-------------|
-| bias     | 93.89   | 145.5       |
-| detector | 27.57   | 139.8       |
-| delay    | 0.017   | 1.430       |
+| bias     | 93.87   | 145.5       |
+| detector | 27.15   | 44.18       |
+| delay    | 30.39   | 162.6       |
 | driver   | 0.063   | 25.28       |
 | array    | 3.568   | 263.4       |
-| total    | 125.1   | 575.4       |
+| total    | 155.0   | 640.9       |
 
 The nfet_01v8 model is characterised up to 1.95 V. Every HBM figure between
 2 V and 5 V extrapolates it and includes no snapback or breakdown. The clamp
@@ -130,16 +128,19 @@ wiring is drawn from explicit track and trunk tables.
 
 `model/hubshunt.va` is a Verilog-A model of the clamp between VDD and VSS for
 full-chip ESD and power-up simulations: the array's I-V against gate and rail,
-clk charged by the reference current into its capacitance, the latch as a
-continuous bistable state that trig sets and hold resets, hold charged by the
-pull-up, and the driver as three threshold stages with first-order lags. It is
-continuous in time, so it compiles in OpenVAF (`make model`) and loads in
-ngspice with `osdi`. The model bench (`measure/model.py`) fits its parameters
-at each corner from block runs on the extracted transistors and compares it
-with them under the HBM pulse. Its peak rail is 1.2 % to 2.1 % above the
-extracted transistors' at 1.33 A. Records too long for CI run on the model
-(`make records-hbm`, `make records-wake`), and the datasheet holds their
-tables.
+clk charged by the reference current and the reset pull-up, the two-threshold
+edge sense with its lag, the level detector with hysteresis, the latch as a
+continuous bistable state that sense and level set together and hold resets,
+hold charged by the sampled bias, and the driver as three threshold stages
+with first-order lags. It is continuous in time, so it compiles in OpenVAF
+(`make model`) and loads in ngspice with `osdi`. The model bench
+(`measure/model.py`) fits its parameters at each corner from block runs on
+the extracted transistors and compares it with them under the HBM pulse. Its
+peak rail is within 0.04 % to 2.54 % of the extracted transistors' at 1.33 A
+at four corners, and at ff_hot the bench does not finish (`signoff/pending`).
+The model follows the set level only at that 1.33 A edge, so at other pulse
+levels and on a powered rail it is expected to read low. `model/cards/` holds
+one card a corner but ff_hot.
 
 ## Use
 
@@ -176,7 +177,8 @@ Both are OPEN because of the project's rows listed in `signoff/pending`, which
 CI prints. Every locked row of the specification is met.
 
 Four planted faults are applied by sign-off to copies of the project. A driver
-stage drawn and netlisted at a tenth of its width is caught by the HBM share,
+stage drawn and netlisted at a tenth of its width is caught by the HBM share
+(86.11 % at ss_cold),
 the VDD fingers' via3 rows left out of the layout by the rails bench, and the
 level detector bypassed in the set stack by the static onset row, which it
 fails at every corner (1.10 V to 1.27 V against 0.3 V). The set device xnset
