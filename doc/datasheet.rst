@@ -107,7 +107,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). With resistance
 extracted as well (``signoff run signoff/hubshunt_layout.toml``, which runs
 tt, ss_hot and ff_cold), the HBM peak rail is 4.187 V at ff_cold. The model
-row was not measured at ff_hot in the release run (section 7.2).
+row was not measured at ff_hot in the release run, and misses its limit there
+(section 7.2).
 
 Standby current at ff_hot (1.98 V, 85 C) is 668.7 nA. In the standby block
 testbench at ff_hot the array's off-state leakage is 263.4 nA, the delay
@@ -257,8 +258,9 @@ off current of the whole clamp, fitted at a grounded gate, put in.
 The model bench (``measure/model.py``, bench model in
 ``signoff/hubshunt.toml``) fits the parameters at each corner from block runs
 on the extracted transistors, which it drives through sign-off's header and
-netlist with sources on the clamp's labelled inner nets. It writes no cache
-and shares no results with other benches. The block runs are these:
+netlist with sources on the clamp's labelled inner nets. Each slow run is a
+deck of its own, because the five on one deck crawled at ff_hot. It writes no
+cache and shares no results with other benches. The block runs are these:
 
 ==========  ================================================  ===============================
 Run         Stimulus                                          Parameters
@@ -284,7 +286,7 @@ slow        the same step, latch free                         clk_reset
 slow        clk held at the rail, a 3 V rail edge at          edge_time
             0.5 V/ns at 27 us
 slow        trig pulse at 20 us, rail steady at the supply    hold_slope
-low         the same trig pulse with the rail at 1.1 V, then  hold_power, hold_couple
+slow        the same trig pulse with the rail at 1.1 V, then  hold_power, hold_couple
             stepped down by 0.25 V at 24.2 us
 ==========  ================================================  ===============================
 
@@ -307,8 +309,11 @@ given in the table below.
 In the release run the model's peak rail differs from the transistors' by
 0.04 % to 2.54 % at 1.33 A at tt, ss_cold, ss_hot and ff_cold. At ff_hot the
 slow block run did not finish within the bench's 30-minute time-out, so that
-corner has no fit, no figure and no card, and the row stands in
-``signoff/pending``.
+corner has no figure and no card. Once each slow run had a deck of its own,
+``signoff sim signoff/hubshunt.toml model --corner ff_hot`` gave 5.18 %
+(model 2.823 V, transistors 2.977 V), which misses the specification's 5 %,
+and the row stands in ``signoff/pending``. The model sets there at the
+transistors' 2.229 V, so the error lies after the set.
 
 The model follows the set level only at the 1.33 A edge of its agreement row.
 The transistors' set level falls as the edge gets faster (3.451 V at 0.5 A,

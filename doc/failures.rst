@@ -694,9 +694,13 @@ down to -0.25 V/V.
 
 At ff_hot the bench's slow run, five clamps on one deck with pulse trains that
 force breakpoints over the fast edges, did not finish within its 30-minute
-time-out, and its memory grew by about 0.5 GB a minute. The same deck without
-the clamp on the sagged 1.1 V rail ended in 5 minutes. That clamp now runs in
-a deck of its own without the pulse trains.
+time-out in the release run, and its memory grew by about 0.5 GB a minute.
+With the clamp on the sagged 1.1 V rail split out, the other four still ran
+for more than 20 minutes, while each of them alone ended in about half a
+minute. Each clamp of the slow run now has a deck of its own, and the bench
+ends at ff_hot in about 7 minutes. Its figure there, 5.18 %, misses the
+5 % limit: the model sets at the transistors' 2.229 V, but its peak rail reads
+0.15 V low, and the cause after the set is not found yet.
 
 10.6 RC runs past their time-out under load
 -------------------------------------------

@@ -599,94 +599,82 @@ def threshold_figures(table):
     return edges, value_at(time, rail, up), value_at(time, rail, down)
 
 
-SLOW_COLUMNS = ("time", "rail", "clk", "clkref", "clkedge", "trig", "hold")
-LOW_COLUMNS  = ("time", "raillow", "holdlow")
+SLOW_COLUMNS = {"det": ("time", "rail", "clk"), "ref": ("time", "rail", "clkref"),
+                "edge": ("time", "rail", "clkedge", "trig"), "hold": ("time", "rail", "hold"),
+                "low": ("time", "rail", "holdlow")}
 
 
-def slow_deck(hold):
-    """Detector after power-up and a rail step, once as it is and once with the latch held
-    set (ON and ONB at the rail), so the reset pull-up is off. A third clamp on the same
-    rail has clk held at the rail as it was before the fast edge at EDGE_START, and ONB
-    held at the rail, for the lag of trig. A fourth clamp gives the hold node after a
-    trig pulse that clears it, with the rail steady at the supply."""
+def slow_decks(hold):
+    """One deck a clamp. The detector after power-up and a rail step, once as it is (det)
+    and once with the latch held set, ON and ONB at the rail, so the reset pull-up is off
+    (ref). A third clamp has clk held at the rail as it was before the fast edge at
+    EDGE_START, and ONB held at the rail, for the lag of trig (edge). A fourth gives the
+    hold node after a trig pulse that clears it, with the rail steady at the supply
+    (hold), and a fifth the same with the rail lowered to HOLD_RAIL after the reference
+    has started, then stepped down for the share that reaches hold (low).
+
+    All five on one deck crawled at ff_hot and did not end within 30 minutes, while each
+    alone takes about half a minute."""
     up = STEP_TIME + 1e-9
     stop = max(STEP_TIME, CLEAR_TIME + 31e-9) + HOLD_WINDOW[1] + 2e-6
-    trig = (f"{CLEAR_TIME:.6g} 0 {CLEAR_TIME + 1e-9:.6g} {{vdd}} {CLEAR_TIME + 30e-9:.6g} {{vdd}} "
-            f"{CLEAR_TIME + 31e-9:.6g} 0")
     top = EDGE_START + EDGE_RISE / EDGE_SLOPE
     held = f"pwl(0 0 10n {{vdd}} {STEP_TIME:.6g} {{vdd}} {up:.6g} {{vdd + {STEP_UP}}})"
     rail = held[:-1] + f" {EDGE_START:.6g} {{vdd + {STEP_UP}}} {top:.6g} {{vdd + {STEP_UP + EDGE_RISE}}})"
+    low = (f"pwl(0 0 10n {{vdd}} {HOLD_DROP:.6g} {{vdd}} {HOLD_DROP + 1e-6:.6g} {HOLD_RAIL} "
+           f"{HOLD_STEP:.6g} {HOLD_RAIL} {HOLD_STEP + 1e-9:.6g} {HOLD_RAIL - HOLD_DOWN})")
+
+    def trig(level):
+        return (f"pwl(0 0 {CLEAR_TIME:.6g} 0 {CLEAR_TIME + 1e-9:.6g} {level} {CLEAR_TIME + 30e-9:.6g} "
+                f"{level} {CLEAR_TIME + 31e-9:.6g} 0)")
+
     # The pulse trains put a breakpoint every nanosecond for 200 ns after the
     # step, because the reset pull-up recovers clk within tens of nanoseconds,
     # and every 0.1 ns over the fast edge and the 34 ns after it.
-    return f"""vrail rail 0 {rail}
-xdet rail 0 hubshunt
-xref rail 0 hubshunt
-von xref.on 0 {rail}
-vonb xref.onb 0 {rail}
-xedge rail 0 hubshunt
-vclke xedge.clk 0 {held}
-vonbe xedge.onb 0 {rail}
-vrailh railh 0 pwl(0 0 10n {{vdd}})
-xhold railh 0 hubshunt
-vtrig xhold.trig 0 pwl(0 0 {trig})
-vstep step 0 pulse(0 1 {STEP_TIME:.6g} 1n 1n 1n 4n 50)
+    trains = f"""vstep step 0 pulse(0 1 {STEP_TIME:.6g} 1n 1n 1n 4n 50)
 rstep step 0 1k
 vedge edge 0 pulse(0 1 {EDGE_START:.6g} 0.1n 0.1n 0.1n 0.4n 100)
-redge edge 0 1k
+redge edge 0 1k"""
+    clamps = {
+        "det":  (rail, "", {"clk": "clk"}),
+        "ref":  (rail, f"von xdut.on 0 {rail}\nvonb xdut.onb 0 {rail}", {"clkref": "clk"}),
+        "edge": (rail, f"vclke xdut.clk 0 {held}\nvonbe xdut.onb 0 {rail}", {"clkedge": "clk", "trig": "trig"}),
+        "hold": ("pwl(0 0 10n {vdd})", "vtrig xdut.trig 0 " + trig("{vdd}"), {"hold": hold}),
+        "low":  (low, "vtrigl xdut.trig 0 " + trig(HOLD_RAIL), {"holdlow": hold}),
+    }
+    decks = {}
+    for name, (supply, forced, nets) in clamps.items():
+        lets = "\n".join(f"let {column} = v(xdut.{net})" for column, net in nets.items())
+        decks[name] = f"""vrail rail 0 {supply}
+xdut rail 0 hubshunt
+{forced}
+{trains if name in ("det", "ref", "edge") else ""}
 .control
 tran 10n {stop:.6g} 0 100n
 let rail = v(rail)
-let clk = v(xdet.clk)
-let clkref = v(xref.clk)
-let clkedge = v(xedge.clk)
-let trig = v(xedge.trig)
-let hold = v(xhold.{hold})
+{lets}
 set wr_singlescale
 set wr_vecnames
-wrdata slow.dat {' '.join(SLOW_COLUMNS[1:])}
+wrdata slow_{name}.dat rail {' '.join(nets)}
 .endc"""
+    return decks
 
 
-def low_deck(hold):
-    """The hold node after the same trig pulse with the rail lowered to HOLD_RAIL after
-    the reference has started, then stepped down for the share that reaches hold. It runs
-    on its own, because beside the pulse trains of the slow deck this clamp made the run
-    crawl at ff_hot, which did not end within 30 minutes."""
-    stop = max(STEP_TIME, CLEAR_TIME + 31e-9) + HOLD_WINDOW[1] + 2e-6
-    trig = (f"{CLEAR_TIME:.6g} 0 {CLEAR_TIME + 1e-9:.6g} {HOLD_RAIL} {CLEAR_TIME + 30e-9:.6g} {HOLD_RAIL} "
-            f"{CLEAR_TIME + 31e-9:.6g} 0")
-    low = (f"pwl(0 0 10n {{vdd}} {HOLD_DROP:.6g} {{vdd}} {HOLD_DROP + 1e-6:.6g} {HOLD_RAIL} "
-           f"{HOLD_STEP:.6g} {HOLD_RAIL} {HOLD_STEP + 1e-9:.6g} {HOLD_RAIL - HOLD_DOWN})")
-    return f"""vraill raill 0 {low}
-xholdl raill 0 hubshunt
-vtrigl xholdl.trig 0 pwl(0 0 {trig})
-.control
-tran 10n {stop:.6g} 0 100n
-let raillow = v(raill)
-let holdlow = v(xholdl.{hold})
-set wr_singlescale
-set wr_vecnames
-wrdata low.dat {' '.join(LOW_COLUMNS[1:])}
-.endc"""
-
-
-def slow_figures(table, low, supply, trip, body):
+def slow_figures(tables, supply, trip, body):
     """Detector parameters, and the hold timer's slopes after the trig pulse and its share
-    of a rail step."""
-    time = table["time"]
-    detector = fit_detector(time, table["rail"], table["clkref"], STEP_TIME, STEP_UP)
-    detector |= fit_reset(time, table["rail"], table["clk"], STEP_TIME, detector["clk_slew"],
+    of a rail step, from the records of the slow decks."""
+    det, ref, edge = tables["det"], tables["ref"], tables["edge"]
+    detector = fit_detector(ref["time"], ref["rail"], ref["clkref"], STEP_TIME, STEP_UP)
+    detector |= fit_reset(det["time"], det["rail"], det["clk"], STEP_TIME, detector["clk_slew"],
                           detector["clk_linear"])
-    detector |= fit_edge_time(time, table["rail"], table["clkedge"], table["trig"], trip, body,
+    detector |= fit_edge_time(edge["time"], edge["rail"], edge["clkedge"], edge["trig"], trip, body,
                               EDGE_START)
-    holds = ((time, table["hold"], "hold"), (low["time"], low["holdlow"], "holdlow"))
-    for times, hold, name in holds:
-        if abs(value_at(times, hold, CLEAR_TIME + 30e-9)) > 0.05:
+    holds = ((tables["hold"], "hold"), (tables["low"], "holdlow"))
+    for table, name in holds:
+        if abs(value_at(table["time"], table[name], CLEAR_TIME + 30e-9)) > 0.05:
             raise FitError(f"the trig pulse did not clear {name} in the slow run")
-    slopes = [fit_hold_slope(times, hold, CLEAR_TIME + 31e-9) for times, hold, _ in holds]
+    slopes = [fit_hold_slope(table["time"], table[name], CLEAR_TIME + 31e-9) for table, name in holds]
     fitted = fit_hold(*slopes, supply)
-    fitted |= fit_hold_couple(low["time"], low["holdlow"], HOLD_STEP, HOLD_DOWN)
+    fitted |= fit_hold_couple(tables["low"]["time"], tables["low"]["holdlow"], HOLD_STEP, HOLD_DOWN)
     return detector, fitted, slopes
 
 
@@ -769,10 +757,11 @@ class Bench:
         return threshold_figures(self.record("thresholds.dat", THRESHOLD_COLUMNS))
 
     def slow(self, trip, body):
-        self.run("slow", slow_deck(self.hold))
-        self.run("low", low_deck(self.hold))
-        return slow_figures(self.record("slow.dat", SLOW_COLUMNS), self.record("low.dat", LOW_COLUMNS),
-                            self.supply, trip, body)
+        tables = {}
+        for name, deck in slow_decks(self.hold).items():
+            self.run(f"slow_{name}", deck)
+            tables[name] = self.record(f"slow_{name}.dat", SLOW_COLUMNS[name])
+        return slow_figures(tables, self.supply, trip, body)
 
     def hbm(self, peak, parameters=None):
         """Peak rail over the first microsecond, on the transistors or, with parameters, the model."""
