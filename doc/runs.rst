@@ -201,14 +201,16 @@ its latch either.
 One extracted run of each bench, eight at a time, took 13 s (hbm, hbm_margin),
 6 s to 7 s (ramp, ramp20, wake, standby), 12 s (rewake_short), 48 s (ripple)
 and 99 s (rewake_long at ss_cold, 1.98 V, alone). Each bench's time limit is
-set well above these. The RC-extracted HBM runs of the analog configuration
-take about 10 minutes each. ``.ci/run`` in a clean clone with an empty HOME took
-1418 s (24 minutes) on eight cores, of which the models configuration, with the
-model bench and three planted faults, took about 10 minutes and the analog
-configuration about 13 minutes.
-Both verdicts were SIGNOFF PASS. The model bench takes 4 minutes a corner with
-its five block and HBM runs in series, and the five corners ran side by side
-in 4 minutes.
+set well above these. On the first generation ``.ci/run`` in a clean clone
+with an empty HOME took 1418 s (24 minutes) on eight cores, with both verdicts
+SIGNOFF PASS.
+
+On the second generation ``.ci/run`` in a clean clone of main with an empty
+HOME took 1445 s (24 minutes) on eight cores, the two configurations side by
+side. The models configuration's spec check took 1208 s and the analog
+configuration's 1408 s, most of it in its three RC-extracted HBM runs. Both
+verdicts were SIGNOFF OPEN, open only for the rows in ``signoff/pending``. The
+model bench now takes about 7 minutes to 11 minutes a corner.
 
 10. Model bench
 ===============
