@@ -49,8 +49,8 @@ While the latch is reset the hold timer samples the reference's NBIAS on a
 75 fF capacitor. An edge or the set opens the sample switches, and a mirror
 of the sampled current charges the hold node once trig falls, until xnreset
 flips the latch back. The hold therefore ends even when the reference stalls
-at a sagged rail, and a fire with the supply on lets go within a few
-microseconds. A reset pull-up brings clk back to the rail while the latch is
+at a sagged rail, though later than its 10 us aim at the cold corners
+(section 9), and a fire with the supply on lets go within a few microseconds. A reset pull-up brings clk back to the rail while the latch is
 reset.
 
 2. Pins

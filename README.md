@@ -32,7 +32,8 @@ any wake of the domain, so on the HBM edge the latch sets at about 3 V and the
 driver lifts the array gate to the rail. When clk has caught up, trig falls,
 and a mirror of the reference current, sampled before the event, charges the
 latch's hold node until the latch resets. The hold thus ends at a sagged rail
-too, and a fire with the supply on lets go within a few microseconds.
+too, though at a 0.8 V rail it takes 16 us to 39 us at the cold corners, and a
+fire with the supply on lets go within a few microseconds.
 
 ## Results
 
