@@ -700,7 +700,12 @@ for more than 20 minutes, while each of them alone ended in about half a
 minute. Each clamp of the slow run now has a deck of its own, and the bench
 ends at ff_hot in about 7 minutes. Its figure there, 5.18 %, misses the
 5 % limit: the model sets at the transistors' 2.229 V, but its peak rail reads
-0.15 V low, and the cause after the set is not found yet.
+0.15 V low. In the CI run's records at ff_hot the model's rail peaks at
+4.658 ns and the transistors' at 4.773 ns, so the model's array turns on about
+0.1 ns early. The lifted fit holds set_time at its 10 ps floor, while on the
+transistors ONB, pulled by a partly lifted level, still takes a fraction of a
+nanosecond to fall after it crosses half the rail. Fitting set_time from the
+delay between that crossing and the gate is the next attempt.
 
 10.6 RC runs past their time-out under load
 -------------------------------------------
