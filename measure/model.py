@@ -599,13 +599,8 @@ def threshold_figures(table):
     return edges, value_at(time, rail, up), value_at(time, rail, down)
 
 
-SLOW_COLUMNS = {"det": ("time", "rail", "clk"), "ref": ("time", "rail", "clkref"),
-                "edge": ("time", "rail", "clkedge", "trig"), "hold": ("time", "rail", "hold"),
-                "low": ("time", "rail", "holdlow")}
-
-
 def slow_decks(hold):
-    """One deck a clamp. The detector after power-up and a rail step, once as it is (det)
+    """One deck a clamp, with the columns of its record. The detector after power-up and a rail step, once as it is (det)
     and once with the latch held set, ON and ONB at the rail, so the reset pull-up is off
     (ref). A third clamp has clk held at the rail as it was before the fast edge at
     EDGE_START, and ONB held at the rail, for the lag of trig (edge). A fourth gives the
@@ -644,7 +639,8 @@ redge edge 0 1k"""
     decks = {}
     for name, (supply, forced, nets) in clamps.items():
         lets = "\n".join(f"let {column} = v(xdut.{net})" for column, net in nets.items())
-        decks[name] = f"""vrail rail 0 {supply}
+        columns = ("time", "rail", *nets)
+        decks[name] = columns, f"""vrail rail 0 {supply}
 xdut rail 0 hubshunt
 {forced}
 {trains if name in ("det", "ref", "edge") else ""}
@@ -654,7 +650,7 @@ let rail = v(rail)
 {lets}
 set wr_singlescale
 set wr_vecnames
-wrdata slow_{name}.dat rail {' '.join(nets)}
+wrdata slow_{name}.dat {' '.join(columns[1:])}
 .endc"""
     return decks
 
@@ -758,9 +754,9 @@ class Bench:
 
     def slow(self, trip, body):
         tables = {}
-        for name, deck in slow_decks(self.hold).items():
+        for name, (columns, deck) in slow_decks(self.hold).items():
             self.run(f"slow_{name}", deck)
-            tables[name] = self.record(f"slow_{name}.dat", SLOW_COLUMNS[name])
+            tables[name] = self.record(f"slow_{name}.dat", columns)
         return slow_figures(tables, self.supply, trip, body)
 
     def hbm(self, peak, parameters=None):
