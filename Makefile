@@ -116,9 +116,10 @@ tables:
 # cards reads the same release run as tables.
 RUN_DIR   ?= build/signoff/hubshunt
 CARDS_DIR ?= model/cards
-CORNERS   ?= tt ss_cold ss_hot ff_cold ff_hot
+# CORNERS narrows the cards to some corners, by default all five
+CORNERS   ?=
 
 .PHONY: cards
 
 cards:
-	$(PYTHON) model/cards.py --run $(RUN_DIR) --name "$(RUN)" --out $(CARDS_DIR) --corners $(CORNERS)
+	$(PYTHON) model/cards.py --run $(RUN_DIR) --name "$(RUN)" --out $(CARDS_DIR) $(if $(CORNERS),--corners $(CORNERS))
