@@ -62,7 +62,7 @@ schematic ones.
 | Standby current at ff_hot, reported          | none       | 668.7 nA  | ff_hot, 1.98 V, 85 C    |
 | Release at tt (stretch)                      | 5 us max   | 0.367 us  | tt, 1.8 V               |
 | Area, reported                               | none       | 8578 um2  | 60.2 um x 142.5 um      |
-| Model against transistors (model)            | 5 % max    | 2.54 %; ff_hot not measured, 5.18 % in a later run, missed | tt |
+| Model against transistors (model)            | 5 % max    | 2.54 %; ff_hot not measured, missed | tt |
 | Gate peak, 20 us ramp (own)                  | 0.3 V max  | 0.230 V   | ss_cold                 |
 | Gate peak, 100 us ramp, 40 samples (own)     | 0.3 V max  | 0.212 V   | ss_cold, sample 19      |
 | Release, second wake after 2 us (own)        | 20 us max  | 0.251 us  | ff_hot, 1.62 V          |
@@ -138,8 +138,9 @@ with first-order lags. It is continuous in time, so it compiles in OpenVAF
 (`measure/model.py`) fits its parameters at each corner from block runs on
 the extracted transistors and compares it with them under the HBM pulse. Its
 peak rail is within 0.04 % to 2.54 % of the extracted transistors' at 1.33 A
-at four corners, and 5.18 % low at ff_hot, which misses the 5 % limit
-(`signoff/pending`).
+at four corners in the release run. At ff_hot that run gave no figure, and
+`signoff sim signoff/hubshunt.toml model --corner ff_hot` on the final bench
+gave 5.18 % low, which misses the 5 % limit (`signoff/pending`).
 The model follows the set level only at that 1.33 A edge, so at other pulse
 levels and on a powered rail it is expected to read low. `model/cards/` holds
 one card a corner but ff_hot.
