@@ -206,9 +206,9 @@ with an empty HOME took 1418 s (24 minutes) on eight cores, with both verdicts
 SIGNOFF PASS.
 
 On the second generation ``.ci/run`` in a clean clone of main with an empty
-HOME took 1445 s (24 minutes) on eight cores, the two configurations side by
-side. The models configuration's spec check took 1208 s and the analog
-configuration's 1408 s, most of it in its three RC-extracted HBM runs. Both
+HOME took 1492 s (25 minutes) on eight cores, the two configurations side by
+side. The models configuration's spec check took 1196 s and the analog
+configuration's 1458 s, most of it in its three RC-extracted HBM runs. Both
 verdicts were SIGNOFF OPEN, open only for the rows in ``signoff/pending``. The
 model bench now takes about 7 minutes to 11 minutes a corner.
 
