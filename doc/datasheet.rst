@@ -8,9 +8,10 @@ hubshunt 1.8 V rail ESD clamp
 hubshunt is a two-terminal ESD clamp between the 1.8 V rail (VDD) and ground
 (VSS) of a gated SKY130 domain. It holds the rail at or below 5 V under a
 1.33 A human-body-model pulse (2 kV through 1.5 kohm) into the unpowered
-domain, stays off on slow power-up ramps and on supply ripple, and releases on
-its own after a 10 ns wake of the domain through its header switch. It uses
-only nfet_01v8 and pfet_01v8 and contains no poly resistor or MIM capacitor.
+domain, stays off on slow power-up ramps at the tt, ss and ff corners and on
+supply ripple, and releases on its own after a 10 ns wake of the domain
+through its header switch. It uses only nfet_01v8 and pfet_01v8 and contains
+no poly resistor or MIM capacitor.
 
 .. code-block:: text
 
@@ -85,8 +86,10 @@ HBM pulse into the unpowered rail             1.333     2.0       A
 Supply ripple, PRBS9 at 500 Mb/s              0.6                 V pp
 ==================================  ========  ========  ========  ======
 
-The 2.0 A pulse (3 kV) is held by the project's own rows, and so is a 2.67 A
-(4 kV) pulse into the domain powered at 1.98 V.
+The HBM pulse rises linearly to its peak in 10 ns and decays with a 150 ns
+time constant, with 1.5 kohm across the source, and drives the rail with its
+500 pF. The 2.0 A pulse (3 kV) is held by the project's own rows, and so is a
+2.67 A (4 kV) pulse into the domain powered at 1.98 V.
 
 4. Electrical characteristics
 =============================
@@ -315,6 +318,10 @@ corner has no figure and no card. Once each slow run had a deck of its own,
 and the row stands in ``signoff/pending``. The model sets there at the
 transistors' 2.229 V, so the error lies after the set.
 
+This agreement holds for the pulse of section 3. Under the pulse of a series
+RLC HBM network the model reads high at every corner that has a card, and at
+ff_cold it misses the 5 % limit.
+
 The model follows the set level only at the 1.33 A edge of its agreement row.
 The transistors' set level falls as the edge gets faster (3.451 V at 0.5 A,
 3.099 V at 1.0 A, 2.850 V at 1.333 A and 2.721 V at 2.0 A, extracted netlist
@@ -401,12 +408,18 @@ flow.
   4.59 V. A 2.67 A pulse fires it at every corner (*hubshunt design failures*,
   section 10.1).
 - The level detector's onset is highest at ss_cold, where the unpowered HBM
-  pulse sets the latch at a 3.85 V rail and the rail peaks at 4.58 V. A pad
-  diode network around the clamp has 0.42 V left under the 5.0 V limit there.
+  pulse sets the latch at a 3.85 V rail and the rail peaks at 4.58 V. At the
+  nominal ss_cold corner a pad diode network around the clamp thus has 0.42 V
+  left under the 5.0 V limit. Mismatch of the level detector leaves much less
+  in some parts.
 - At a rail sagged to 0.8 V the hold lasts 39.3 us at ss_cold and 15.9 us at
   ff_cold in the delay block testbench, against the aim of 1 us to 10 us. An
   event at a 0.9 V supply before the reference has started takes no bias
   sample, and only the backstop ends the hold, after more than 100 us.
+- A slow power-up was seen to fire the clamp at the sf corner and in some
+  mismatch samples at tt. The clamp sets at a low rail before the reference
+  has started, and then holds the rail down through the header until the
+  backstop ends the hold, after the ramp.
 - The model follows the set level only at the 1.33 A edge of its agreement
   row (section 7.2). It has no reference start-up, so its pull-up and detector
   currents are present from the first instant, and its driver delay is the

@@ -2,11 +2,11 @@
 
 hubshunt is a 1.8 V power-rail ESD clamp for the gated LNA and mixer domains of
 a SKY130 radio. It holds the rail at or below 5 V under a 1.33 A HBM pulse, stays
-off on slow ramps and supply ripple, and releases on its own after a 10 ns wake
-of its domain. It uses no poly resistor or MIM capacitor. The detector is the
-modified-RC network: a subthreshold PMOS resistor biased from a current
-reference charges a small MOS capacitor. It is written as hand-made SPICE on
-nfet_01v8 and pfet_01v8.
+off on slow ramps at the tt, ss and ff corners and on supply ripple, and
+releases on its own after a 10 ns wake of its domain. It uses no poly resistor
+or MIM capacitor. The detector is the modified-RC network: a subthreshold PMOS
+resistor biased from a current reference charges a small MOS capacitor. It is
+written as hand-made SPICE on nfet_01v8 and pfet_01v8.
 
 ```
  VDD ─┬──────────────┬───────────────────┬─────────────────┬──────────────┬─────────
@@ -108,8 +108,12 @@ fires on a pulse into a powered rail at every corner but ss_cold, where at
 alone holds the rail at 4.59 V at most (*hubshunt design failures*, section
 10.1). At 2.67 A into the domain at 1.98 V it fires at every corner. The hold
 at a sagged rail, the set level at ss_cold and the model's rate dependence
-also stand open in `signoff/pending`. Per-corner figures, the crossings and
-the runs outside CI are in *hubshunt recorded runs*.
+also stand open in `signoff/pending`. A slow power-up was seen to fire the
+clamp at the sf corner and in some mismatch samples at tt. The clamp then sets
+at a low rail before the reference has started, and holds the rail down
+through the header until the backstop ends the hold, after the ramp.
+Per-corner figures, the crossings and the runs outside CI are in *hubshunt
+recorded runs*.
 
 ## Layout
 
@@ -141,9 +145,11 @@ peak rail is within 0.04 % to 2.54 % of the extracted transistors' at 1.33 A
 at four corners in the release run. At ff_hot that run gave no figure, and
 `signoff sim signoff/hubshunt.toml model --corner ff_hot` on the final bench
 gave 5.18 % low, which misses the 5 % limit (`signoff/pending`).
-The model follows the set level only at that 1.33 A edge, so at other pulse
-levels and on a powered rail it is expected to read low. `model/cards/` holds
-one card a corner but ff_hot.
+This agreement holds for the HBM pulse that the datasheet names in section 3.
+Under the pulse of a series RLC HBM network the model reads high, and at
+ff_cold it misses the 5 % limit. The model follows the set level only at the
+1.33 A edge of the named pulse, so at other pulse levels and on a powered rail
+it is expected to read low. `model/cards/` holds one card a corner but ff_hot.
 
 ## Use
 
@@ -176,8 +182,9 @@ off. Two configurations judge the drawn cell.
 | `signoff/hubshunt.toml`        | models | every locked row (`signoff/hubshunt.limits.toml`) and project row on the extracted netlist, the model bench, the rails bench, four planted faults | SIGNOFF OPEN |
 | `signoff/hubshunt_layout.toml` | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS, the LEF abstract, HBM peak rail, margin and share with RC extraction at tt, ss_hot and ff_cold | SIGNOFF OPEN |
 
-Both are OPEN because of the project's rows listed in `signoff/pending`, which
-CI prints. Every locked row of the specification is met.
+Both are OPEN because of the rows listed in `signoff/pending`, which CI
+prints. Every locked row of the specification is met except the model's
+agreement at ff_hot.
 
 Four planted faults are applied by sign-off to copies of the project. A driver
 stage drawn and netlisted at a tenth of its width is caught by the HBM share
